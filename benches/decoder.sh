@@ -1,0 +1,73 @@
+#!/usr/bin/env bash
+# decoder bench (command, no corners): dac_decoder against the reference of
+# tests/dac_decoder_tb.sv, every input and LE hold, on the RTL and on a gate netlist
+# synthesised fresh into build/decoder/; and the committed spice/dac_decoder.spice
+# against the one made fresh from it.
+# Prints one figure line at the end: failures = disagreeing vectors (RTL + gate
+# netlist) + 1 if the committed SPICE netlist is stale. Exits non-zero, printing no
+# figure, when a tool is missing or a step cannot run.
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+cd "$root"
+export TMPDIR=/tmp          # yosys's abc hangs on a long TMPDIR
+export TERM=${TERM:-dumb}   # ... or with TERM unset
+
+die() { echo "decoder bench: $*" >&2; exit 2; }
+
+for tool in yosys tclsh iverilog vvp cmp; do
+    command -v "$tool" >/dev/null 2>&1 || die "$tool not found on PATH"
+done
+[ -n "${PDK_ROOT:-}" ] || die "PDK_ROOT is not set"
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+for f in "$kit/verilog/primitives.v" "$kit/verilog/sky130_fd_sc_hd.v" \
+         "$kit/spice/sky130_fd_sc_hd.spice"; do
+    [ -r "$f" ] || die "kit file $f not found"
+done
+
+out=build/decoder
+mkdir -p "$out"
+rm -f "$out/dac_decoder.v" "$out/dac_decoder.spice" "$out"/*.vvp "$out"/*.sim.log
+
+# Fresh gate netlist and SPICE netlist (the commands of `make decoder`).
+yosys -q -l "$out/yosys.log" -c synth/dac_decoder.tcl >/dev/null 2>&1 \
+    || die "yosys failed, see $out/yosys.log"
+tclsh synth/gate2spice.tcl "$out/dac_decoder.v" "$kit/spice/sky130_fd_sc_hd.spice" \
+    "$out/dac_decoder.spice" || die "gate2spice failed"
+
+# run NAME SOURCES...: compile and simulate the bench; sets count to its disagreements.
+run() {
+    local name=$1; shift
+    iverilog -g2012 -o "$out/$name.vvp" "$@" >"$out/$name.compile.log" 2>&1 \
+        || { cat "$out/$name.compile.log" >&2; die "iverilog failed on the $name bench"; }
+    vvp -n "$out/$name.vvp" >"$out/$name.sim.log" 2>&1 \
+        || { tail -20 "$out/$name.sim.log" >&2; die "vvp failed on the $name bench"; }
+    grep '^disagree' "$out/$name.sim.log" | sed "s/^/$name: /" || true
+    local line
+    line=$(grep -E '^dac_decoder_tb: [0-9]+ disagreeing vectors of [0-9]+$' "$out/$name.sim.log") \
+        || die "the $name bench did not finish (see $out/$name.sim.log)"
+    set -- $line
+    [ "$6" -gt 0 ] || die "the $name bench ran no vectors"
+    echo "$name: $2 disagreeing vectors of $6"
+    count=$2
+}
+
+count=
+run rtl tests/dac_decoder_tb.sv rtl/dac_decoder.sv
+n_rtl=$count
+run gate -DFUNCTIONAL -DUNIT_DELAY=#1 tests/dac_decoder_tb.sv "$out/dac_decoder.v" \
+    "$kit/verilog/primitives.v" "$kit/verilog/sky130_fd_sc_hd.v"
+n_gate=$count
+
+stale=0
+if [ ! -f spice/dac_decoder.spice ]; then
+    echo "spice/dac_decoder.spice: missing, counted as stale"
+    stale=1
+elif ! cmp -s spice/dac_decoder.spice "$out/dac_decoder.spice"; then
+    echo "spice/dac_decoder.spice: differs from a fresh one ($out/dac_decoder.spice), stale"
+    stale=1
+else
+    echo "spice/dac_decoder.spice: equals a fresh one"
+fi
+
+echo "failures = $((n_rtl + n_gate + stale))"

@@ -1,0 +1,59 @@
+# Design failures
+
+Each: what failed, its cause, its fix. Newest last.
+
+## Benches and tools
+- **Gradient read-back failed on a good run.** The bench read `0.0030004Note:` as a unit's value.
+  Cause: ngspice's stdout and stderr went to one log and a "Note:" line was written into the middle of
+  an `echo`. Fix: stdout and stderr to two files (`.log`, `.err`); both are searched for errors.
+- **Gradient read-back refused values that were right.** Cause: ngspice's `echo` prints six digits, and
+  the check wanted 1 nV. Fix: the check allows 1e-5 of the value (or 1 nV), which still tells a missing,
+  doubled or misplaced shift (0.1 mV and more) from a right one.
+- **The load current came out negative.** Cause: the DAC sinks current out of the load source's + node,
+  so `vload#branch` is minus the DAC's current; the extraction rejects a falling ramp. Fix: benches take
+  its negative (`bench::sunk`).
+- **yosys wrote `assign` lines for nets that alias an input**, which a SPICE netlist cannot hold.
+  Fix: `splitnets`, `rename -hide` on non-port wires, then `opt_clean -purge` before writing.
+- **In a yosys Tcl script, `proc` and `rename` are Tcl's own commands.** Fix: every yosys command is
+  called as `yosys ...`.
+- **The netlist converter refused a `conb_1` with an unused output.** Fix: an unused output gets a
+  node of its own, `nc_xN_PIN`.
+- **OpenSTA found no paths after a second `set_input_delay`.** Cause: without `-add_delay` it replaces
+  the first. Fix: `-add_delay`.
+- **A tcltest body left scratch folders in /tmp.** Cause: tcltest runs bodies at global level and a
+  body reused the global `tmp`. Fix: the folder variable is `testdir`, in a folder of the run's own.
+
+## Circuits and their simulation
+- **The mirror's range switch and the IREF-VBN join stalled ngspice's Newton.** A DC sweep of a
+  source the mirror does not see took 70 to 400 iterations a point and fell into gmin stepping.
+  Cause: MOSFETs that carry no current in the diode node (the IREF-VBN join, an NMOS with its gate at
+  VDD; the pass switch that took VBN to the 24 range gates): with them gone the same sweep took 7 a
+  point. Fix: the join is a one-square metal-1 resistor (sky130_fd_pr__res_generic_m1), and the range
+  is chosen at the drains of the 24 unit-equivalents, steered into the diode (low range) or to VDD
+  (high range), so every unit-equivalent always conducts; at high range they take 3 uA from VDD.
+- **A code sweep of the whole DAC with the transistor decoder in it took up to 600 iterations a code
+  and fell back to a transient operating point at tt.** Cause: while the latches flip, Newton swings
+  the switch lines through every level and leaves segment nodes with no path. The decoder alone
+  also took minutes a range at ss (gmin stepping in DC; 5 minutes in a transient of 20 ns a code).
+  Fix: the code sweeps (inl, inl_mc) drive the switch lines from a stand-in with the decoder's logic;
+  the transistor decoder runs in the step, ratio, compliance and iq benches, and its logic is
+  checked by the decoder bench. Listed in signoff/pending as inl_decoder.
+- **gmin changed the iteration count of the analog sweeps ten-fold, not always the same way.** At
+  1e-15 S the low-range sweep took 73 iterations a code with no gmin stepping (tt), against about
+  700 with gmin stepping at the default 1e-12 S; 0 S was worse still. Fix: gmin = 1e-15 S in every
+  deck of the benches (bench::options).
+- **The trapezoidal rule rang by 25 mV on a settled logic output** at reltol 1e-4 and 4 ns steps;
+  Gear integration did not ring but took 7 minutes. Not used: the decoder is no longer simulated
+  alone (above).
+- **A 1:30 PMOS mirror as one wide device gave 14:1.** Cause: at W = 60 um the kit's Vth is 43 mV
+  above that of the 2 um device. Fix: 28 copies of the small device (m = 28, mult = 28).
+- **The bias replica carried 8 % more than a unit.** Cause: without a cascode its Vds is 0.8 V, and
+  DIBL raises its current. Fix: the mirror ratio takes it into account (28 x 1.08, about 30).
+- **"Eta0 is negative" warnings at ss and ff.** Cause: nfet_01v8 at L = 0.15 um with W <= 0.84 um, and
+  at W = 1 um with L = 0.2-0.25 um, in the ff corner. Fix: small devices are 0.42/0.2 or 1/0.2, and the
+  switches 0.42 um a unit at L = 0.2 um, clean at all four corners.
+- **Vectors lost between operating points.** After a second `op` in one control section, the earlier
+  `let` vectors are gone. Fix: read values into echoed lines right after each analysis.
+- **A DC sweep's later operating points could not be read** (`v(xdut.t1)` invalid). Cause: a `save`
+  of one vector for the sweep held for the operating points after it. Fix: one `save` with every
+  vector any analysis of the deck reads.
