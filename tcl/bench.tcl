@@ -46,7 +46,7 @@ proc bench::options {kind} {
     }
     set gmin 1e-15
     return [format ".options reltol=%g abstol=%g vntol=%g chgtol=%g gmin=%g itl1=300 itl2=300" \
-        [expr {$reltol*$s}] [expr {$abstol*$s}] [expr {$vntol*$s}] [expr {1e-16*$s}] $gmin]
+        [expr {$reltol/$s}] [expr {$abstol/$s}] [expr {$vntol/$s}] [expr {1e-16/$s}] $gmin]
 }
 
 # The head of every deck: title, models and corner, the cells as signoff holds them, then the top
