@@ -105,6 +105,10 @@ runs `signoff run signoff/moolat.toml`. Only a last line of SIGNOFF PASS is sign
 OPEN means that everything that fails is on the pending list, signoff/pending.
 
 CI (.ci/run) installs what it uses and runs `make test`, and prints its wall time at the end.
+CI's wall time on 8 cores: 1762 s (29 min), `bash .ci/run` with CI=true and an empty HOME on a
+fresh clone of commit 67c1d42, run on 2026-12-21 from 20:51 UTC; its sign-off ended SIGNOFF OPEN
+with the figures of the table above, equal to four or more digits. On 2 cores expect about four
+times as long (the benches took 207 CPU-minutes).
 
 ## Layout of the repository
 
