@@ -108,7 +108,7 @@ CI (.ci/run) installs what it uses and runs `make test`, and prints its wall tim
 CI's wall time on 8 cores: 1762 s (29 min), `bash .ci/run` with CI=true and an empty HOME on a
 fresh clone of commit 67c1d42, run on 2026-12-21 from 20:51 UTC; its sign-off ended SIGNOFF OPEN
 with the figures of the table above, equal to four or more digits. On 2 cores expect about four
-times as long (the benches took 207 CPU-minutes).
+times as long (the benches of the sign-off run took 206 CPU-minutes).
 
 ## Layout of the repository
 
