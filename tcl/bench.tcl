@@ -32,9 +32,9 @@ proc bench::vdd {} { return [expr {double([bench::env SIGNOFF_VDD])}] }
 # Solver settings (design review R3). The output current is judged to 0.01 LSB: 4e-5 of full
 # scale, where the default reltol of 1e-3 would be 0.26 LSB. MOOLAT_TOL_SCALE (default 1) divides
 # reltol, abstol, vntol and chgtol, for the recorded rerun at a tenth of them.
-# gmin is 1e-15 S, not the default 1e-12: on this circuit (weak-inversion mirror, bias and latches)
-# ngspice's Newton took 10 to 40 times fewer iterations a DC point with it (notes/failures.md), and
-# a smaller gmin only takes less current from the nodes it shunts. itl1 and itl2 let a hard point
+# gmin is 1e-15 S, not the default 1e-12: on this circuit the code sweeps took fewer iterations a
+# point with it (at tt a tenth at low range, 693 against 73, with no gmin stepping; notes/failures.md),
+# and a smaller gmin only takes less current from the nodes it shunts. itl1 and itl2 let a hard point
 # iterate before ngspice turns to gmin stepping.
 proc bench::options {kind} {
     set s 1.0
@@ -44,9 +44,8 @@ proc bench::options {kind} {
     } else {
         set reltol 1e-5; set abstol 1e-14; set vntol 1e-8
     }
-    set gmin 1e-15
-    return [format ".options reltol=%g abstol=%g vntol=%g chgtol=%g gmin=%g itl1=300 itl2=300" \
-        [expr {$reltol/$s}] [expr {$abstol/$s}] [expr {$vntol/$s}] [expr {1e-16/$s}] $gmin]
+    return [format ".options reltol=%g abstol=%g vntol=%g chgtol=%g gmin=1e-15 itl1=300 itl2=300" \
+        [expr {$reltol/$s}] [expr {$abstol/$s}] [expr {$vntol/$s}] [expr {1e-16/$s}]]
 }
 
 # The head of every deck: title, models and corner, the cells as signoff holds them, then the top
