@@ -1,39 +1,43 @@
-# moolat: 8-bit segmented current-steering DAC on SKY130.
-#   make typical   simulate the whole DAC at the typical corner (tt, 1.8 V, 27 C) and print its
-#                  transfer curve and INL/DNL, both ranges
-#   make test      the tests: tcltest, the decoder bench, signoff run, the pending list
-#   make array     write spice/dac_array.spice (generated, committed) from tcl/placement.tcl
-#   make decoder   write spice/dac_decoder.spice (generated, committed) from rtl/dac_decoder.sv
 SIGNOFF = signoff
-CONFIG  = signoff/moolat.toml
+CROSSINGS = ff_1v6_hot,ff_1v6_cold,ss_1v98_cold,sf_1v6_cold,sf_1v6_hot,fs_1v6_cold,fs_1v6_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc
 
-.PHONY: test typical array tcltest signoff pending
+.PHONY: test typical array layout tcltest signoff pending crossings decoder decoder-bench
 test: tcltest decoder-bench signoff pending
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+signoff: layout
+	$(SIGNOFF) run signoff/dac_array.toml
+	$(SIGNOFF) run signoff/moolat.toml
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-typical:
-	$(SIGNOFF) sim $(CONFIG) inl --corner tt
+typical: layout
+	$(SIGNOFF) sim signoff/moolat.toml inl --corner tt
 	tclsh tcl/transfer.tcl build/signoff/moolat.sim.inl/spec/inl/tt
+
+# not in CI: once, and after a change that moves a corner
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings.toml ratio compliance step array --corner $(CROSSINGS)
 
 array: spice/dac_array.spice
 spice/dac_array.spice: tcl/placement.tcl
 	tclsh tcl/placement.tcl write $@
 
-# --- decoder ---
-# rtl/dac_decoder.sv -> build/decoder/dac_decoder.v (gate netlist, one yosys run)
-#                    -> spice/dac_decoder.spice (committed, generated)
+# Magic goes on after an error in its script, so the GDS is removed first and must be there after.
+layout: build/layout/dac_array.gds
+build/layout/dac_array.gds: layout/dac_array.tcl tcl/placement.tcl
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl \
+		</dev/null >build/layout/magic.log 2>&1
+	test -s $@ || (tail -3 build/layout/magic.log; false)
+
 DECODER_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: decoder decoder-bench
 decoder: spice/dac_decoder.spice
 
 build/decoder/dac_decoder.v: rtl/dac_decoder.sv synth/dac_decoder.tcl synth/dac_decoder_latch.v

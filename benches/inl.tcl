@@ -1,12 +1,3 @@
-# inl: static linearity of the whole DAC (specification rows inl and dnl).
-# Both ranges, 256 DC points each: one .dc sweep a range, the code decoded onto D7..D0 (review R12),
-# each point from the last; LE = 1, so the decoder's latches are transparent and every point is
-# unique. The load is the TIA input. The gradient is applied for the Latin square, then for the
-# sequential placement on the same netlist (review R11), and INL/DNL are taken from the load
-# source's current (endpoint line, tcl/linearity.tcl). The switch lines are driven by a stand-in
-# with the decoder's logic (tcl/bench.tcl, bench::decoder_stand_in, says why).
-# Prints: inl_lsb, dnl_lsb (one each a range, high first), inl_seq_lsb, dnl_seq_lsb (likewise),
-# vbn_shift_uv (largest VBN move over the codes, each range; review R4), gradient_units (R2).
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 bench::main {
@@ -15,11 +6,11 @@ bench::main {
     set latin [bench::shifts latin]
     set seq [bench::shifts sequential]
     set ctl [list "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save vload#branch xdut.vbn" [bench::read_base]]
+        "save vload#branch xdut.vbn" [bench::read_base] "rusage totiter"]
     foreach layout {latin seq} shifts [list $latin $seq] {
         lappend ctl [bench::write_shifts $shifts $layout]
         foreach range {high low} level [list $vdd 0] {
-            lappend ctl "alter vrange dc = $level" "dc vcode 0 255 1" \
+            lappend ctl "alter vrange dc = $level" "dc vcode 0 255 1" "rusage totiter" \
                 "wrdata $dir/inl_${layout}_$range.data vload#branch xdut.vbn" "destroy all"
         }
     }
@@ -27,11 +18,17 @@ bench::main {
     bench::write $deck [join [list [bench::head "inl: whole DAC, 256 codes, both ranges" dc \
             [bench::decoder_stand_in]] \
         [bench::dut] [bench::tia_load] [bench::code_decoder] \
-        "vcode code 0 0" "vrange range 0 $vdd" "vle le 0 $vdd" \
+        "vcode code 0 0" [bench::driven range $vdd] [bench::driven le $vdd] \
         ".control" {*}$ctl ".endc" ".end"] \n]
     set log [bench::ngspice $deck]
     set units [bench::check_readback $log $latin latin]
     bench::check_readback $log $seq seq
+    set iterations [bench::iterations $log]
+    if {[llength $iterations] != 5} { error "inl: [llength $iterations] iteration counts in $log, not 5" }
+    set newton 0
+    foreach a [lrange $iterations 0 end-1] b [lrange $iterations 1 end] {
+        set newton [expr {max($newton, ($b - $a) / 256.0)}]
+    }
 
     set res [dict create]
     foreach layout {latin seq} {
@@ -40,19 +37,32 @@ bench::main {
             set i [bench::sunk [dict get $cols vload#branch]]
             set r [linearity::extract $i 8]
             dict set res $layout $range [dict create inl [dict get $r max_inl] dnl [dict get $r max_dnl] \
-                lsb [dict get $r lsb] vbn [dict get $cols xdut.vbn]]
+                lsb [dict get $r lsb] vbn [dict get $cols xdut.vbn] i $i]
         }
     }
+
+    # the stand-in against the transistor decoder, one operating point a code and range
+    set delta 0.0
+    foreach range {high low} level {1 0} {
+        foreach code {0 127 128 255} {
+            set log [bench::decoder_op decoder_${range}_$code $code $level \
+                [list "let i = -vload#branch" "echo figure i \$&i"]]
+            set i [lindex [bench::echoed $log i] 0]
+            set stand_in [lindex [dict get $res latin $range i] $code]
+            set delta [expr {max($delta, abs($i - $stand_in) / [dict get $res latin $range lsb])}]
+        }
+    }
+
     foreach range {high low} { bench::figure inl_lsb [dict get $res latin $range inl] }
     foreach range {high low} { bench::figure dnl_lsb [dict get $res latin $range dnl] }
     foreach range {high low} { bench::figure inl_seq_lsb [dict get $res seq $range inl] }
     foreach range {high low} { bench::figure dnl_seq_lsb [dict get $res seq $range dnl] }
     foreach range {high low} {
         set vbn [dict get $res latin $range vbn]
-        set lo [tcl::mathfunc::min {*}$vbn]
-        set hi [tcl::mathfunc::max {*}$vbn]
-        bench::figure vbn_shift_uv [expr {1e6 * ($hi - $lo)}]
+        bench::figure vbn_shift_uv [expr {1e6 * ([tcl::mathfunc::max {*}$vbn] - [tcl::mathfunc::min {*}$vbn])}]
     }
     foreach range {high low} { bench::figure lsb_na [expr {1e9 * [dict get $res latin $range lsb]}] }
+    bench::figure decoder_delta_lsb $delta
+    bench::figure newton_per_code $newton %.1f
     bench::figure gradient_units $units %d
 }

@@ -1,91 +1,104 @@
-# step: the major-carry step, code 127 to 128 by LE, into the TIA load (specification rows
-# settle_high and settle_low; design review R3, R4, R7).
-# D7..D0 change from 127 to 128 while LE is low (latches holding); LE rises at 200 ns (t0, the 50%
-# point of its 1 ns edge). Each range runs its own transient from its own operating point at 127.
-# Settling is read on the load source's current against a DC point at code 128 (deck step_dc), to
-# 0.5 LSB (LSB = I(128)/128): the time after t0 of the last sample outside that band. A window is
-# three times the limit; a current still outside the band at its end prints the window's length.
-# Prints: settle_high_us, settle_low_us, vbn_kick_uv and vbc_kick_mv (largest move of VBN and VBC
-# after t0 from their DC values at code 128, each range), gradient_units.
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
+# LE falls at 50 ns, D7..D0 go from 127 to 128 at 100 ns, LE rises at 200 ns (t0, mid-edge)
 set t0 200.5e-9
 set window {high 6e-6 low 18e-6}
+set switched {t8 b3 b2 b1 b0}
 
-# D7..D0: 127 until 100 ns, then 128 (1 ns edges); LE high, low from 50 ns, high again at 200 ns.
 proc sources {vdd} {
     set lines {}
     for {set b 0} {$b < 8} {incr b} {
         set a [expr {(127 >> $b) & 1 ? $vdd : 0}]
         set z [expr {(128 >> $b) & 1 ? $vdd : 0}]
-        lappend lines "vd$b d$b 0 pwl(0 $a 100n $a 101n $z)"
+        lappend lines [bench::driven d$b "pwl(0 $a 100n $a 101n $z)"]
     }
-    lappend lines "vle le 0 pwl(0 $vdd 50n $vdd 51n 0 200n 0 201n $vdd)"
+    lappend lines [bench::driven le "pwl(0 $vdd 50n $vdd 51n 0 200n 0 201n $vdd)"]
     return [join $lines \n]
+}
+
+# the largest dip of a node below both its settled levels, before t0 and at the end
+proc dip {time v t0} {
+    set before [lindex $v [expr {[lsearch -sorted -real -bisect $time $t0]}]]
+    set floor [expr {min($before, [lindex $v end])}]
+    set low $floor
+    foreach t $time x $v { if {$t >= $t0} { set low [expr {min($low, $x)}] } }
+    return [expr {$floor - $low}]
 }
 
 bench::main {
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::vdd]
     set latin [bench::shifts latin]
-    set head [list [bench::dut] [bench::tia_load]]
-    set grad [list [bench::read_base] [bench::write_shifts $latin latin]]
+    set nodes [concat xdut.vbn xdut.vbc [lmap g $switched {format xdut.%s $g}]]
+    set out [dict create]
 
-    # DC at code 128, each range.
-    set ctl [list "set num_threads=1" {*}$grad]
+    # the settled point at code 128, each range, with the decoder's stand-in: at a tenth of the
+    # tolerances the transistor decoder's operating point fell back to a transient one
+    set ctl [list "set num_threads=1" {*}[bench::gradient]]
     foreach range {high low} level [list $vdd 0] {
         lappend ctl "alter vrange dc = $level" "op" "let i = -vload#branch" "let a = v(xdut.vbn)" \
-            "let c = v(xdut.vbc)" "echo figure i_$range \$&i" "echo figure vbn_$range \$&a" "echo figure vbc_$range \$&c"
+            "let c = v(xdut.vbc)" "echo figure i_$range \$&i" "echo figure vbn_$range \$&a" \
+            "echo figure vbc_$range \$&c"
     }
     set deck "$dir/step_dc.sp"
-    bench::write $deck [join [list [bench::head "step_dc: code 128, both ranges" dc] {*}$head \
-        [bench::code_decoder] "vcode code 0 128" "vrange range 0 $vdd" "vle le 0 $vdd" \
-        ".control" {*}$ctl ".endc" ".end"] \n]
-    set log [bench::ngspice $deck]
-    bench::check_readback $log $latin latin
-    set dc [dict create]
-    foreach range {high low} {
-        lassign [bench::echoed $log i_$range vbn_$range vbc_$range] i a c
-        dict set dc $range [dict create i $i vbn $a vbc $c]
-    }
+    bench::write $deck [join [list [bench::head "step_dc: code 128, both ranges" dc [bench::decoder_stand_in]] \
+        [bench::dut] [bench::tia_load] [bench::code_sources 128] [bench::driven range $vdd] \
+        [bench::driven le $vdd] ".control" {*}$ctl ".endc" ".end"] \n]
+    set dclog [bench::ngspice $deck]
+    bench::check_readback $dclog $latin latin
 
-    # The step, each range from its own operating point.
-    set ctl [list "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}$grad \
-        "save vload#branch xdut.vbn xdut.vbc"]
-    foreach range {high low} level [list $vdd 0] {
+    foreach range {high low} level {1 0} {
+        lassign [bench::echoed $dclog i_$range vbn_$range vbc_$range] fin vbn vbc
+
         set stop [dict get $window $range]
-        lappend ctl "alter vrange dc = $level" "tran 1n [expr {$t0 + $stop}] 0 5n" \
-            "wrdata $dir/step_$range.data vload#branch xdut.vbn xdut.vbc" "destroy all"
-    }
-    set deck "$dir/step.sp"
-    bench::write $deck [join [list [bench::head "step: 127 to 128 by LE, each range" tran] {*}$head \
-        [sources $vdd] "vrange range 0 $vdd" ".control" {*}$ctl ".endc" ".end"] \n]
-    set log [bench::ngspice $deck]
-    set units [bench::check_readback $log $latin latin]
+        set deck "$dir/step_$range.sp"
+        bench::write $deck [join [list [bench::head "step: 127 to 128 by LE, $range range" tran] \
+            [bench::dut] [bench::tia_load] [sources $vdd] [bench::driven range [expr {$level * $vdd}]] \
+            [bench::decoder_nodeset 127 $level] \
+            ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
+            "save vload#branch $nodes" "tran 1n [expr {$t0 + $stop}] 0 5n" \
+            "wrdata $dir/step_$range.data vload#branch $nodes" ".endc" ".end"] \n]
+        set log [bench::ngspice $deck]
+        set units [bench::check_readback $log $latin latin]
 
-    foreach range {high low} {
         set cols [bench::read_data $dir/step_$range.data]
-        dict set cols sunk [bench::sunk [dict get $cols vload#branch]]
-        set fin [dict get $dc $range i]
+        set time [dict get $cols time]
+        if {[lindex $time end] < $t0 + 0.99 * $stop} { error "step: the $range-range transient stopped early" }
+        set sunk [bench::sunk [dict get $cols vload#branch]]
         set band [expr {0.5 * $fin / 128.0}]
         if {$band <= 0} { error "step: code 128 sinks $fin A at $range range" }
         set last $t0
-        set kn 0; set kc 0
-        foreach t [dict get $cols time] i [dict get $cols sunk] \
-                a [dict get $cols xdut.vbn] c [dict get $cols xdut.vbc] {
+        set kn 0; set kc 0; set glitch 0.0
+        set tp ""
+        foreach t $time i $sunk a [dict get $cols xdut.vbn] c [dict get $cols xdut.vbc] {
             if {$t < $t0} continue
             if {abs($i - $fin) > $band} { set last $t }
-            set kn [expr {max($kn, abs($a - [dict get $dc $range vbn]))}]
-            set kc [expr {max($kc, abs($c - [dict get $dc $range vbc]))}]
+            set kn [expr {max($kn, abs($a - $vbn))}]
+            set kc [expr {max($kc, abs($c - $vbc))}]
+            if {$t <= $t0 + 100e-9} {
+                set e [expr {$i - $fin}]
+                if {$tp ne ""} { set glitch [expr {$glitch + 0.5 * ($e + $ep) * ($t - $tp)}] }
+                set tp $t; set ep $e
+            }
         }
-        if {[lindex [dict get $cols time] end] < $t0 + 0.99 * [dict get $window $range]} {
-            error "step: the $range-range transient stopped early"
+        # VBC's time constant: from the carry's largest kick to 1/e of it
+        set peak 0.0; set tpeak $t0; set tau ""
+        foreach t $time c [dict get $cols xdut.vbc] {
+            if {$t < $t0} continue
+            set k [expr {abs($c - $vbc)}]
+            if {$k > $peak} { set peak $k; set tpeak $t; set tau "" }
+            if {$tau eq "" && $k < $peak / exp(1)} { set tau [expr {$t - $tpeak}] }
         }
-        dict set out $range [dict create settle [expr {1e6 * ($last - $t0)}] kn [expr {1e6 * $kn}] kc [expr {1e3 * $kc}]]
+        if {$tau eq ""} { error "step: VBC did not recover to 1/e of its kick at $range range" }
+        set sdip 0.0
+        foreach g $switched { set sdip [expr {max($sdip, [dip $time [dict get $cols xdut.$g] $t0])}] }
+        dict set out $range [dict create settle [expr {1e6 * ($last - $t0)}] kn [expr {1e6 * $kn}] \
+            kc [expr {1e3 * $kc}] tau [expr {1e6 * $tau}] sdip [expr {1e3 * $sdip}] glitch [expr {1e15 * $glitch}]]
     }
     bench::figure settle_high_us [dict get $out high settle]
     bench::figure settle_low_us [dict get $out low settle]
-    foreach range {high low} { bench::figure vbn_kick_uv [dict get $out $range kn] }
-    foreach range {high low} { bench::figure vbc_kick_mv [dict get $out $range kc] }
+    foreach {figure key} {vbn_kick_uv kn vbc_kick_mv kc vbc_tau_us tau s_dip_mv sdip glitch_fc glitch} {
+        foreach range {high low} { bench::figure $figure [dict get $out $range $key] }
+    }
     bench::figure gradient_units $units %d
 }

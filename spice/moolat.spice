@@ -38,4 +38,48 @@ xsw_b1 OUT DUMP B1 sw16 sw_n16 VSS dac_switch units=2
 xsw_b2 OUT DUMP B2 sw17 sw_n17 VSS dac_switch units=4
 xsw_b3 OUT DUMP B3 sw18 sw_n18 VSS dac_switch units=8
 xsw_bt OUT DUMP BT VSS VDD VSS dac_switch units=1
+* wire loads of the undrawn top level, at about 0.1 fF/um of metal 2: each switch line about
+* 100 um from the decoder beside the switch row, OUT about 300 um along the row to its pin.
+* The drawn array's nets carry their extracted capacitance instead.
+csw0 sw0 VSS 10f
+csw1 sw1 VSS 10f
+csw2 sw2 VSS 10f
+csw3 sw3 VSS 10f
+csw4 sw4 VSS 10f
+csw5 sw5 VSS 10f
+csw6 sw6 VSS 10f
+csw7 sw7 VSS 10f
+csw8 sw8 VSS 10f
+csw9 sw9 VSS 10f
+csw10 sw10 VSS 10f
+csw11 sw11 VSS 10f
+csw12 sw12 VSS 10f
+csw13 sw13 VSS 10f
+csw14 sw14 VSS 10f
+csw15 sw15 VSS 10f
+csw16 sw16 VSS 10f
+csw17 sw17 VSS 10f
+csw18 sw18 VSS 10f
+csw_n0 sw_n0 VSS 10f
+csw_n1 sw_n1 VSS 10f
+csw_n2 sw_n2 VSS 10f
+csw_n3 sw_n3 VSS 10f
+csw_n4 sw_n4 VSS 10f
+csw_n5 sw_n5 VSS 10f
+csw_n6 sw_n6 VSS 10f
+csw_n7 sw_n7 VSS 10f
+csw_n8 sw_n8 VSS 10f
+csw_n9 sw_n9 VSS 10f
+csw_n10 sw_n10 VSS 10f
+csw_n11 sw_n11 VSS 10f
+csw_n12 sw_n12 VSS 10f
+csw_n13 sw_n13 VSS 10f
+csw_n14 sw_n14 VSS 10f
+csw_n15 sw_n15 VSS 10f
+csw_n16 sw_n16 VSS 10f
+csw_n17 sw_n17 VSS 10f
+csw_n18 sw_n18 VSS 10f
+crng rng VSS 10f
+crng_n rng_n VSS 10f
+cout OUT VSS 30f
 .ends moolat

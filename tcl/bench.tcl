@@ -1,25 +1,12 @@
-# bench.tcl: what the moolat benches share. Each bench (benches/*.tcl) is a sign-off command bench:
-# signoff runs it once a corner or sample from the project's root, with SIGNOFF_HEADER (models,
-# corner, seed), SIGNOFF_NETLIST (the leaf blocks as signoff holds them: schematic now, extracted once
-# drawn) and SIGNOFF_DIR (this run's folder) set. A bench writes plain ngspice decks into SIGNOFF_DIR,
-# runs them, and prints its figures as "name = number" lines on stdout; ngspice's own output goes to
-# log files, never to stdout. Anything that goes wrong is an error, and the bench exits non-zero.
-#
-# The gradient (architecture, "The array"; design review R2): every bench that holds the array gives
-# each unit source M1 the kit's delvto (corner and mismatch draw, read once) plus
-#   dVt = 0.1 (x cos 30 + y sin 30) + 0.02 (x^2 + y^2) + 0.01 x y   [mV], x = c - 7.5, y = r - 7.5,
-# written by alter, read back, and checked: exactly 256 devices, one per (r, c), or the bench fails.
-
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable n 16
-    # DUT instance path of the unit sources (moolat instance xdut, array instance xarr).
-    variable m1path {@m.xdut.xarr.xu_%s.xm1.msky130_fd_pr__nfet_01v8[delvto]}
+    variable units_found {}
+    variable array xdut.xarr
 }
 source [file join $bench::root tcl placement.tcl]
 source [file join $bench::root tcl linearity.tcl]
 
-# A SIGNOFF_* setting; missing or empty is an error (the bench cannot run outside signoff).
 proc bench::env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "bench: $name is not set: run benches through signoff (signoff sim signoff/moolat.toml BENCH)"
@@ -29,13 +16,9 @@ proc bench::env {name} {
 
 proc bench::vdd {} { return [expr {double([bench::env SIGNOFF_VDD])}] }
 
-# Solver settings (design review R3). The output current is judged to 0.01 LSB: 4e-5 of full
-# scale, where the default reltol of 1e-3 would be 0.26 LSB. MOOLAT_TOL_SCALE (default 1) divides
-# reltol, abstol, vntol and chgtol, for the recorded rerun at a tenth of them.
-# gmin is 1e-15 S, not the default 1e-12: on this circuit the code sweeps took fewer iterations a
-# point with it (at tt a tenth at low range, 693 against 73, with no gmin stepping; notes/failures.md),
-# and a smaller gmin only takes less current from the nodes it shunts. itl1 and itl2 let a hard point
-# iterate before ngspice turns to gmin stepping.
+# The output is judged to 0.01 LSB, 4e-5 of full scale, where the default reltol would be 0.26 LSB
+# (design review R3). MOOLAT_TOL_SCALE divides every tolerance, for the rerun at a tenth.
+# gmin 1e-15 S: at the default 1e-12 S the code sweeps fell into gmin stepping (notes/failures.md).
 proc bench::options {kind} {
     set s 1.0
     if {[info exists ::env(MOOLAT_TOL_SCALE)]} { set s [expr {double($::env(MOOLAT_TOL_SCALE))}] }
@@ -48,8 +31,8 @@ proc bench::options {kind} {
         [expr {$reltol/$s}] [expr {$abstol/$s}] [expr {$vntol/$s}] [expr {1e-16/$s}]]
 }
 
-# The head of every deck: title, models and corner, the cells as signoff holds them, then the top
-# level (its own includes of the leaf blocks are ignored by ngspice as redefinitions).
+# ngspice keeps the first definition of a subcircuit, so a stand-in given here replaces the
+# netlist's, and the top level's own includes of the leaf blocks are ignored.
 proc bench::head {title kind {first ""}} {
     variable root
     return [join [list "* $title" \
@@ -60,8 +43,7 @@ proc bench::head {title kind {first ""}} {
         [bench::options $kind]] \n]
 }
 
-# Supplies, reference and the DUT. DUMP and IREF have their own sources, so I(VDD) is the
-# quiescent current alone (review R8). IREF: 1 uA sunk into the DAC from a source at VDD.
+# DUMP and IREF on sources of their own, so that I(VDD) is the quiescent current alone (R8)
 proc bench::dut {} {
     set v [bench::vdd]
     return [join [list \
@@ -72,33 +54,39 @@ proc bench::dut {} {
         "xdut vdd 0 dump out iref range le d7 d6 d5 d4 d3 d2 d1 d0 moolat"] \n]
 }
 
-# The TIA's virtual-ground input as the load: 0.6 V behind 2 kOhm, with 2 pF at OUT.
-# The DAC's current is the load source's: it leaves vload's + node, so vload#branch is its negative.
+# the TIA input; the DAC's current leaves vload's + node, so vload#branch is its negative
 proc bench::tia_load {} {
     return "rload out tia 2k\ncload out 0 2p\nvload tia 0 0.6"
 }
 
-# The code on D7..D0 from one source (review R12): v(code) is an integer, each bit v = VDD or 0.
+# every logic input through a driver: a source behind 1 kOhm
+proc bench::driven {pin source} {
+    return "v$pin ${pin}_drive 0 $source\nr$pin ${pin}_drive $pin 1k"
+}
+
 proc bench::code_decoder {} {
     set v [bench::vdd]
     set lines {}
     for {set b 0} {$b < 8} {incr b} {
         set p [expr {1 << $b}]
-        lappend lines [format "bd%d d%d 0 v = %s * (floor(v(code)/%d + 1e-3) - 2*floor(v(code)/%d + 1e-3))" \
-            $b $b $v $p [expr {2*$p}]]
+        lappend lines [format "bd%d d%d_drive 0 v = %s * (floor(v(code)/%d + 1e-3) - 2*floor(v(code)/%d + 1e-3))" \
+            $b $b $v $p [expr {2*$p}]] "rd$b d${b}_drive d$b 1k"
     }
     return [join $lines \n]
 }
 
-# The code sweeps (inl, inl_mc) drive the switch lines from a stand-in for the decoder: B sources
-# with the decoder's logic (thermometer of D7..D4 onto sw0..sw14, D0..D3 onto sw15..sw18, RANGE onto
-# rng; sw_n, rng_n their complements), at the rails of VDD. With the transistor decoder in the same
-# deck, ngspice's Newton swung the switch lines through every level while the latches flipped, took
-# hundreds of iterations a code and fell back to a transient operating point; the decoder alone took
-# minutes a range at ss, in DC or in a transient (notes/failures.md). The transistor decoder runs in
-# the step, ratio, compliance and iq benches of the whole DAC, and its logic, RTL and gate netlist,
-# against a reference over every input in the decoder bench. The stand-in goes ahead of signoff's
-# netlist in the deck, so ngspice takes it for the decoder's instance.
+proc bench::code_sources {code} {
+    set lines {}
+    for {set b 0} {$b < 8} {incr b} {
+        lappend lines [bench::driven d$b [expr {($code >> $b) & 1 ? [bench::vdd] : 0}]]
+    }
+    return [join $lines \n]
+}
+
+# The code sweeps drive the switch lines from this stand-in with the decoder's logic at the rails.
+# With the transistor decoder, Newton starts each code from the last with the latches on the wrong
+# side (600 iterations a code and a transient fallback were met, R14), and the decoder nearly
+# doubles the devices. inl checks the stand-in against the transistor decoder (decoder_delta_lsb).
 variable bench::decoder_pins {}
 for {set k 0} {$k < 19} {incr k} { lappend bench::decoder_pins sw$k }
 for {set k 0} {$k < 19} {incr k} { lappend bench::decoder_pins sw_n$k }
@@ -108,8 +96,7 @@ proc bench::decoder_stand_in {} {
     variable decoder_pins
     set hi {(v(%s) > 0.5*v(VDD))}
     set msb [join [lmap b {4 5 6 7} {format "%d*[format $hi d$b]" [expr {1 << ($b - 4)}]}] " + "]
-    set lines [list "* Stand-in for the decoder in the code sweeps: its logic, at the rails (tcl/bench.tcl)" \
-        ".subckt dac_decoder d7 d6 d5 d4 d3 d2 d1 d0 range_i le $decoder_pins VDD VSS" \
+    set lines [list ".subckt dac_decoder d7 d6 d5 d4 d3 d2 d1 d0 range_i le $decoder_pins VDD VSS" \
         "bmsb msb VSS v = $msb"]
     for {set k 0} {$k < 15} {incr k} {
         lappend lines "bsw$k sw$k VSS v = v(msb) > [expr {$k + 0.5}] ? v(VDD) : 0" \
@@ -125,75 +112,201 @@ proc bench::decoder_stand_in {} {
     return [join $lines \n]
 }
 
-# Units of the array as signoff's netlist holds them: the instances xu_RR_CC of dac_array.
-# Exactly 256, one per (r, c), or an error.
-proc bench::units {} {
-    variable n
-    set f [open [bench::env SIGNOFF_NETLIST]]
-    set text [read $f]
-    close $f
+# The lines of one subcircuit, continuations joined, in lower case.
+proc bench::subckt_lines {text name} {
     set inside 0
+    set out {}
+    foreach line [split [regsub -all {\n\+} $text " "] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} { set inside [expr {[lindex $words 1] eq $name}]; continue }
+        if {[string match .ends* [lindex $words 0]]} { set inside 0; continue }
+        if {$inside && [llength $words]} { lappend out $words }
+    }
+    return $out
+}
+
+# logic levels of the decoder with LE = 1 (transparent latches), from its gate netlist
+variable bench::cell_logic {
+    inv_1   {1 {!$a}}
+    nand2_1 {2 {!($a && $b)}}
+    nand3_1 {3 {!($a && $b && $c)}}
+    nor2_1  {2 {!($a || $b)}}
+    nor3_1  {3 {!($a || $b || $c)}}
+    and3_1  {3 {$a && $b && $c}}
+    or3_1   {3 {$a || $b || $c}}
+    a21o_1  {3 {($a && $b) || $c}}
+    o21a_1  {3 {($a || $b) && $c}}
+    dlxbp_1 {2 {$a}}
+}
+
+# the storage nodes of a transparent dlxbp_1 holding q
+proc bench::latch_nodes {q} {
+    set d [expr {!$q}]
+    return [list a_27_47# 0 a_193_47# 1 a_299_47# $d a_560_47# $q a_716_21# $d a_1124_47# $q]
+}
+
+proc bench::decoder_levels {text code range} {
+    variable cell_logic
+    set level [dict create le 1 range_i $range]
+    for {set b 0} {$b < 8} {incr b} { dict set level d$b [expr {($code >> $b) & 1}] }
+    set gates [bench::subckt_lines $text dac_decoder]
+    if {![llength $gates]} { error "bench: no dac_decoder in the netlist" }
+    set nodes [dict create]
+    set left [llength $gates]
+    while {$left} {
+        set before $left
+        set left 0
+        foreach g $gates {
+            set cell [string map {sky130_fd_sc_hd__ ""} [lindex $g end]]
+            if {![dict exists $cell_logic $cell]} { error "bench: decoder cell [lindex $g end] has no logic here" }
+            lassign [dict get $cell_logic $cell] inputs function
+            set pins [lrange $g 1 end-1]
+            set in [lrange $pins 0 $inputs-1]
+            if {[dict exists $level [lindex $pins end]]} continue
+            if {[llength [lmap p $in {if {[dict exists $level $p]} continue; set p}]]} { incr left; continue }
+            lassign [lmap p $in {dict get $level $p}] a b c
+            set y [expr "($function) ? 1 : 0"]
+            if {$cell eq "dlxbp_1"} {
+                dict set level [lindex $pins end-1] $y
+                dict set level [lindex $pins end] [expr {!$y}]
+                foreach {node v} [bench::latch_nodes $y] { dict set nodes [lindex $g 0].$node $v }
+            } else {
+                dict set level [lindex $pins end] $y
+            }
+        }
+        if {$left == $before} { error "bench: the decoder's logic does not settle (a loop or an undriven input)" }
+    }
+    dict for {net v} $level {
+        if {![regexp {^(d\d|range_i|le)$} $net]} { dict set nodes $net $v }
+    }
+    return $nodes
+}
+
+# .nodeset of every decoder node at a code, from the decoder as signoff holds it; a port is the
+# top level's net of the same name
+proc bench::decoder_nodeset {code range} {
+    set text [bench::slurp [bench::env SIGNOFF_NETLIST]]
+    regexp -line {(?i)^\.subckt\s+dac_decoder\s+(.*)$} [regsub -all {\n\+} $text " "] -> ports
+    set ports [string tolower $ports]
+    set v [bench::vdd]
+    set words {}
+    dict for {node l} [bench::decoder_levels $text $code $range] {
+        set path [expr {$node in $ports ? "xdut.$node" : "xdut.xdec.$node"}]
+        lappend words [format "v(%s)=%g" $path [expr {$l ? $v : 0}]]
+    }
+    return ".nodeset [join $words]"
+}
+
+# Each unit source M1 and cascode M2 of dac_array, as the netlist holds them: instances xu_RR_CC
+# in the schematic; in the extracted array, flat devices whose diffusion is on the labelled net
+# xu_RR_CC_n (Magic keeps no drain and source order), gate on VBN (M1) or VBC (M2).
+# Returns {r c} -> {tag RR_CC m1 PATH m2 PATH n NODE}, paths below the array instance;
+# exactly one of each a site, n x n sites, or an error (R2, R13).
+proc bench::find_units {text n} {
+    set lines [bench::subckt_lines $text dac_array]
+    if {![llength $lines]} { error "bench: no dac_array in the netlist" }
     set found [dict create]
-    foreach line [split $text \n] {
-        set l [string tolower [string trim $line]]
-        if {[regexp {^\.subckt\s+(\S+)} $l -> name]} { set inside [expr {$name eq "dac_array"}]; continue }
-        if {[string match .ends* $l]} { set inside 0; continue }
-        if {$inside && [regexp {^xu_(\d\d)_(\d\d)\s} $l -> rr cc]} {
-            set r [placement::index $rr]
-            set c [placement::index $cc]
-            if {$r >= $n || $c >= $n} { error "bench: unit xu_${rr}_${cc} lies outside the ${n}x${n} array" }
-            if {[dict exists $found "$r $c"]} { error "bench: unit xu_${rr}_${cc} appears twice in dac_array" }
-            dict set found "$r $c" [format %02d_%02d $r $c]
+    foreach w $lines {
+        set name [lindex $w 0]
+        if {[regexp {^xu_(\d+)_(\d+)$} $name -> rr cc]} {
+            bench::add_unit found $n $rr $cc m1 $name.xm1
+            bench::add_unit found $n $rr $cc m2 $name.xm2
+            dict set found [list [placement::index $rr] [placement::index $cc]] n $name.n
+            continue
+        }
+        if {![string match x* $name] || [llength $w] < 6 || [lindex $w 5] ne "sky130_fd_pr__nfet_01v8"} continue
+        lassign $w - d g s
+        if {[catch {dict get {vbn m1 vbc m2} $g} role]} continue
+        foreach net [list $d $s] {
+            if {[regexp {^xu_(\d+)_(\d+)_n$} $net -> rr cc]} {
+                bench::add_unit found $n $rr $cc $role $name
+                dict set found [list [placement::index $rr] [placement::index $cc]] n $net
+            }
         }
     }
-    if {[dict size $found] != $n*$n} {
-        error "bench: dac_array holds [dict size $found] units xu_RR_CC, not [expr {$n*$n}]"
+    set count [llength [lmap {k v} $found {if {![dict exists $v m1] || ![dict exists $v m2]} continue; set k}]]
+    if {$count != $n * $n || [dict size $found] != $n * $n} {
+        error "bench: dac_array holds [dict size $found] unit sites with $count complete units, not [expr {$n * $n}]"
     }
     return $found
 }
 
-# dVt in volts for every unit: "latin" puts on each unit the gradient of its own site; "sequential"
-# the gradient of the site that unit would have in the sequential placement (same net, same order).
+proc bench::add_unit {var n rr cc role path} {
+    upvar 1 $var found
+    set r [placement::index $rr]
+    set c [placement::index $cc]
+    if {$r >= $n || $c >= $n} { error "bench: unit $rr $cc lies outside the ${n}x${n} array" }
+    if {[dict exists $found [list $r $c] $role]} {
+        error "bench: unit [format %02d_%02d $r $c] has two devices as its [string toupper $role]"
+    }
+    dict set found [list $r $c] tag [format %02d_%02d $r $c]
+    dict set found [list $r $c] $role $path
+}
+
+proc bench::units {} {
+    variable units_found
+    variable n
+    if {![dict size $units_found]} {
+        set units_found [bench::find_units [bench::slurp [bench::env SIGNOFF_NETLIST]] $n]
+    }
+    return $units_found
+}
+
+# kit device inside its wrapper, below the array's instance
+proc bench::device {path param} {
+    variable array
+    return "@m.$array.$path.msky130_fd_pr__nfet_01v8\[$param\]"
+}
+
+# dVt in volts for every unit: the gradient of its own site (latin), or of the site it would
+# have in the sequential placement (same net, same order)
 proc bench::shifts {layout} {
     variable n
     set out [dict create]
-    dict for {rc name} [bench::units] {
+    dict for {rc unit} [bench::units] {
         lassign $rc r c
         switch -- $layout {
             latin      { set site [list $r $c] }
             sequential { set site [placement::sequential_site $r $c $n] }
             default    { error "bench: unknown layout $layout" }
         }
-        dict set out $name [expr {1e-3 * [placement::dvt_mv {*}$site $n]}]
+        dict set out [dict get $unit tag] [expr {1e-3 * [placement::dvt_mv {*}$site $n]}]
     }
     return $out
 }
 
-# Control lines: read the kit's delvto of every unit once (into vectors b_RR_CC).
-proc bench::read_base {} {
-    variable m1path
-    set lines {}
-    foreach name [dict values [bench::units]] {
-        lappend lines "let b_$name = [format $m1path $name]"
+proc bench::m1_paths {} {
+    set out [dict create]
+    dict for {rc unit} [bench::units] {
+        dict set out [dict get $unit tag] [bench::device [dict get $unit m1] delvto]
     }
+    return $out
+}
+
+# the kit's delvto (corner and mismatch draw) read once into b_RR_CC
+proc bench::read_base {} {
+    set lines {}
+    dict for {tag path} [bench::m1_paths] { lappend lines "let b_$tag = $path" }
     return [join $lines \n]
 }
 
-# Control lines: write base + dVt into every unit and echo each value read back, tagged.
+# base + dVt written into every unit, and each read back, tagged
 proc bench::write_shifts {shifts tag} {
-    variable m1path
+    set paths [bench::m1_paths]
     set lines {}
     dict for {name dv} $shifts {
-        set p [format $m1path $name]
-        lappend lines "alter $p = b_$name + [format %.9e $dv]"
-        lappend lines "let rb = $p - b_$name"
-        lappend lines "echo readback $tag $name \$&rb"
+        set p [dict get $paths $name]
+        lappend lines "alter $p = b_$name + [format %.9e $dv]" \
+            "let rb = $p - b_$name" "echo readback $tag $name \$&rb"
     }
     return [join $lines \n]
 }
 
-# Check the read-back of one tag against the shifts: every unit once, each within 1e-5 of its
-# value or 1 nV (echo prints six digits).
+proc bench::gradient {} {
+    return [list [bench::read_base] [bench::write_shifts [bench::shifts latin] latin]]
+}
+
+# echo prints six digits: each value within 1e-5 of its own, or 1 nV
 proc bench::check_readback {log shifts tag} {
     set seen [dict create]
     foreach line [split [bench::slurp $log] \n] {
@@ -227,8 +340,8 @@ proc bench::write {path text} {
     close $f
 }
 
-# Run one deck in ngspice, its output to a log. An exit code, an error line, a failed sweep or a
-# transient fallback of an operating point (review R4) fails the bench.
+# an exit code, an error line, a failed sweep or a transient fallback of an operating point (R4)
+# fails the bench
 proc bench::ngspice {deck} {
     set log [file rootname $deck].log
     set err [file rootname $deck].err
@@ -241,6 +354,9 @@ proc bench::ngspice {deck} {
         if {[string match "*Transient op started*" $line]} {
             error "bench: ngspice output of $deck, line $i: an operating point fell back to a transient one"
         }
+        if {[string match "*on non-existent node*" $line]} {
+            error "bench: ngspice output of $deck, line $i: [string range $line 0 80]"
+        }
         if {[regexp {(?i)\m(error|aborted|singular matrix|timestep too small|no convergence)\M} $line]} {
             error "bench: ngspice output of $deck, line $i: $line"
         }
@@ -248,7 +364,16 @@ proc bench::ngspice {deck} {
     return $log
 }
 
-# Read a wrdata file written with wr_singlescale and wr_vecnames: a dict of column name -> list.
+# Newton iterations so far, one value for each `rusage totiter` of the deck
+proc bench::iterations {log} {
+    set out {}
+    foreach line [split [bench::slurp $log] \n] {
+        if {[regexp {^Total iterations = (\d+)\s*$} $line -> k]} { lappend out $k }
+    }
+    return $out
+}
+
+# a wrdata file written with wr_singlescale and wr_vecnames: column name -> list
 proc bench::read_data {path} {
     set lines [split [string trim [bench::slurp $path]] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
@@ -265,7 +390,7 @@ proc bench::read_data {path} {
     return $cols
 }
 
-# Values echoed by a deck as "figure NAME VALUE": one each, in the order asked, or an error.
+# values a deck echoed as "figure NAME VALUE": one each, in the order asked
 proc bench::echoed {log args} {
     set got [dict create]
     foreach line [split [bench::slurp $log] \n] {
@@ -283,17 +408,42 @@ proc bench::echoed {log args} {
     return $out
 }
 
-# The current the DAC sinks, from a list of vload#branch values.
 proc bench::sunk {branch} {
     return [lmap v $branch {expr {-$v}}]
 }
 
-# A figure as signoff reads it.
+# A deck of the whole DAC at a code, the gradient applied and read back. The transistor decoder
+# has its nodes set from the code, so that the first operating point needs no gmin stepping; a
+# sweep takes the stand-in (a sweep point with the nodeset took three times the iterations, and
+# the low range fell into gmin stepping at every point without it).
+proc bench::decoder_deck {name kind code range lines control {decoder transistor}} {
+    set dir [bench::env SIGNOFF_DIR]
+    set vdd [bench::vdd]
+    set deck "$dir/$name.sp"
+    if {$decoder eq "stand-in"} {
+        set head [bench::head "$name: code $code, range $range, the decoder's stand-in" $kind [bench::decoder_stand_in]]
+        set nodeset ""
+    } else {
+        set head [bench::head "$name: code $code, range $range, transistor decoder" $kind]
+        set nodeset [bench::decoder_nodeset $code $range]
+    }
+    bench::write $deck [join [list $head [bench::dut] [bench::code_sources $code] \
+        [bench::driven range [expr {$range ? $vdd : 0}]] [bench::driven le $vdd] $nodeset {*}$lines \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
+        {*}$control ".endc" ".end"] \n]
+    set log [bench::ngspice $deck]
+    bench::check_readback $log [bench::shifts latin] latin
+    return $log
+}
+
+proc bench::decoder_op {name code range control} {
+    return [bench::decoder_deck $name dc $code $range [list [bench::tia_load]] [list op {*}$control]]
+}
+
 proc bench::figure {name value {fmt %.6g}} {
     puts "$name = [format $fmt $value]"
 }
 
-# Run a bench body; any error is printed on stderr and the bench exits 1.
 proc bench::main {body} {
     if {[catch {uplevel #0 $body} msg opts]} {
         puts stderr "[file tail $::argv0]: $msg"

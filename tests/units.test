@@ -1,0 +1,55 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl bench.tcl]
+
+proc netlist {name} { return [bench::slurp [file join $::root $name]] }
+proc extracted {} { return [netlist tests/cases/extracted-array.spice] }
+
+proc rejection {text} {
+    if {[catch {bench::find_units $text 16} m]} { return $m }
+    return accepted
+}
+
+test units-extracted {the extracted-style array: 256 units, each by its labelled node} -body {
+    set u [bench::find_units [extracted] 16]
+    list [dict size $u] [dict get $u {3 10}] [dict get $u {0 0}]
+} -result {256 {tag 03_10 m1 x117 n xu_03_10_n m2 x118} {tag 00_00 m1 x1 n xu_00_00_n m2 x2}}
+
+test units-either-diffusion {a unit whose source is written first is found as well} -body {
+    dict get [bench::find_units [extracted] 16] {0 1} m1
+} -result x3
+
+test units-schematic {the schematic: 256 instances xu_RR_CC} -body {
+    set u [bench::find_units [netlist spice/dac_array.spice] 16]
+    list [dict size $u] [dict get $u {8 9}]
+} -result {256 {tag 08_09 m1 xu_08_09.xm1 m2 xu_08_09.xm2 n xu_08_09.n}}
+
+test units-missing {a missing M1 is rejected} -body {
+    rejection [regsub -line {^X117 .*$} [extracted] ""]
+} -result {bench: dac_array holds 256 unit sites with 255 complete units, not 256}
+
+test units-doubled {a second M1 on one unit's node is rejected} -body {
+    rejection [string map {".ends" "X9999 xu_05_05_n VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6\n.ends"} [extracted]]
+} -result {bench: unit 05_05 has two devices as its M1}
+
+test units-outside {a unit beyond the array is rejected} -body {
+    rejection [string map {".ends" "X9999 xu_16_00_n VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6\n.ends"} [extracted]]
+} -result {bench: unit 16 00 lies outside the 16x16 array}
+
+test units-no-array {a netlist with no dac_array is rejected} -body {
+    rejection "* nothing\n.end"
+} -result {bench: no dac_array in the netlist}
+
+test decoder-levels-127 {the decoder's logic at code 127, low range} -body {
+    set l [bench::decoder_levels [netlist spice/dac_decoder.spice] 127 0]
+    lmap k {sw0 sw6 sw7 sw14 sw_n7 sw15 sw18 rng rng_n} {dict get $l $k}
+} -result {1 1 0 0 1 1 1 0 1}
+
+test decoder-levels-latch {a latch's storage nodes follow its output} -body {
+    set l [bench::decoder_levels [netlist spice/dac_decoder.spice] 128 1]
+    list [dict get $l sw7] [dict get $l x47.a_560_47#] [dict get $l x47.a_716_21#]
+} -result {1 1 0}
+
+cleanupTests

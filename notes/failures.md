@@ -57,3 +57,43 @@ Each: what failed, its cause, its fix. Newest last.
 - **A DC sweep's later operating points could not be read** (`v(xdut.t1)` invalid). Cause: a `save`
   of one vector for the sweep held for the operating points after it. Fix: one `save` with every
   vector any analysis of the deck reads.
+
+## Layout
+- **Magic's DRC found LU.2 (n diffusion more than 15 um from a p tap) 1260 times.** Cause: only the
+  ring tapped the substrate. Fix: every row's VSS line sits on a p-tap strip. KLayout's deck does not
+  check the rule; Magic's full rules do.
+- **The VSS shield did not shield.** Cause: it was drawn on metal 1 while the tracks, VBN and VBC are on
+  metal 2: the top track had 79 fF to VBN and the bottom track 263 fF to VBC. Fix: metal-2 VSS lines on
+  both sides of the track channel; T3 to VBN is now 3.5 fF, VBN to all group nets together 45 fF.
+- **The T1 riser ran beside the VBC strap, 80 fF between them.** Fix: a metal-3 VSS line between the
+  straps and the risers; 13.6 fF remain, mostly from the drain stubs crossing the VBC line.
+- **The device generator printed "Box tool must be present".** Cause: a freshly loaded cell has no box.
+  Fix: `box values 0 0 0 0` before each generator call.
+- **Magic exits 0 after an error in its script.** Fix: `make layout` removes the GDS first and fails
+  unless it is written again.
+- **M1's source contact met its gate contact.** Cause: the generator's `polycov` narrows only the poly
+  contact, not its metal 1. Fix: a metal-1 jog on the source.
+
+## Benches on the drawn array
+- **An operating point of the whole DAC with the transistor decoder took about 5000 Newton iterations**
+  (dynamic gmin stepping, 45 s at tt). Fix: a `.nodeset` of every decoder node from its code
+  (tcl/bench.tcl, the decoder's logic evaluated from its gate netlist); 115 to 180 iterations.
+  A nodeset of the wrong range's latch brought the 5000 back, so each code and range has its own deck.
+- **Nodesets on the decoder's outputs were ignored with a warning.** Cause: a subcircuit port is the
+  parent's net (xdut.sw7), not xdut.xdec.sw7. Fix: ports take the top level's name, and a bench fails on
+  a nodeset of a node that does not exist.
+- **The transistor decoder's operating point does not converge at a tenth of the tolerances**
+  (reltol 1e-7): Newton, both gmin steppings and source stepping fail, and ngspice falls back to a
+  transient operating point; also with itl1 = 2000 and with abstol kept at 1e-15. Fix: step takes
+  its settled point at code 128 from the decoder's stand-in (decoder_delta_lsb shows the two agree
+  within 0.0004 LSB), and the rerun of inl at a tenth is judged on its sweeps.
+- **A compliance sweep with the transistor decoder took 17 minutes at tt.** With the nodeset each
+  point took about 150 iterations, and without it the low range fell into gmin stepping at every
+  point. Fix: the compliance sweeps take the decoder's stand-in, as the code sweeps do.
+- **Code sweeps fall into gmin stepping at every code in some runs** (newton_per_code 437.5 in
+  mismatch sample 44 against 26-30 in the other 49; the schematic run's low-range sweeps at tt about
+  700 a code, past signoff's 30 minutes). Cause: not found; the same sweep behaves or not as the
+  matrix changes (schematic against extracted, a mismatch draw). Attempts on sample 44: itl2 from 300
+  to 1000, still gmin stepping at every code; the code sources straight on D7..D0 without their
+  1 kOhm drivers, the same; gmin from 1e-15 to 1e-12 S, 71.3 a code, where the first cut found 1e-12
+  ten times worse at tt. Open: signoff/pending newton_per_code.
