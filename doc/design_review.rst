@@ -155,6 +155,99 @@ Second round
        input.
      - Not built until the flow is (signoff/pending d_le_timing).
 
+Crossings
+---------
+
+The crossing run: the command of ``make crossings`` with ``-j 6``, 2026-12-22, 00:33 UTC, on the
+files of commit 6a420b0 (``signoff sim signoff/crossings.toml ratio compliance step array`` at
+eleven corners that the sign-off run leaves out: fast at low supply, slow at high supply, the
+skewed corners, typical cold and hot, and passives against transistors). The extracted array is in
+every bench. compliance holds the supply at 1.6 V, as its row says, and runs both ranges. Every
+row holds at every crossing and no block stopped working; so no case is listed as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 14 14 10 10
+
+   * - corner
+     - process, supply, temperature
+     - compliance, LSB (high / low)
+     - settling, us (high / low)
+     - fs_ratio
+     - array_inl, LSB
+   * - ff_1v6_hot
+     - ff, 1.6 V, 70 C, low R and C
+     - 0.109 / 0.184
+     - 0.072 / 0.202
+     - 4.0016
+     - 0.087
+   * - ff_1v6_cold
+     - ff, 1.6 V, 0 C, low R and C
+     - 0.118 / 0.220
+     - 0.065 / 0.172
+     - 4.0032
+     - 0.109
+   * - ss_1v98_cold
+     - ss, 1.98 V, 0 C, high R and C
+     - 0.107 / 0.202
+     - 0.064 / 0.171
+     - 4.0034
+     - 0.109
+   * - sf_1v6_cold
+     - sf, 1.6 V, 0 C
+     - 0.119 / 0.223
+     - 0.065 / 0.170
+     - 4.0032
+     - 0.109
+   * - sf_1v6_hot
+     - sf, 1.6 V, 70 C
+     - 0.110 / 0.186
+     - 0.072 / 0.200
+     - 4.0016
+     - 0.087
+   * - fs_1v6_cold
+     - fs, 1.6 V, 0 C
+     - 0.105 / 0.199
+     - 0.066 / 0.176
+     - 4.0034
+     - 0.109
+   * - fs_1v6_hot
+     - fs, 1.6 V, 70 C
+     - 0.100 / 0.168
+     - 0.071 / 0.211
+     - 4.0017
+     - 0.087
+   * - tt_cold
+     - tt, 1.8 V, 0 C
+     - 0.112 / 0.211
+     - 0.067 / 0.161
+     - 4.0033
+     - 0.109
+   * - tt_hot
+     - tt, 1.8 V, 70 C
+     - 0.105 / 0.177
+     - 0.071 / 0.194
+     - 4.0017
+     - 0.087
+   * - ss_low_rc
+     - ss, 1.6 V, 0 C, low R and C
+     - 0.107 / 0.202
+     - 0.066 / 0.176
+     - 4.0033
+     - 0.109
+   * - ff_high_rc
+     - ff, 1.98 V, 70 C, high R and C
+     - 0.109 / 0.184
+     - 0.067 / 0.205
+     - 4.0016
+     - 0.087
+
+Limits: compliance 0.5 LSB (high range), settling 2 and 6 us, ratio 3.94 to 4.06, array_inl
+0.8 LSB (printed by the array bench, judged here by reading). At the cold corners the low range's
+M1 misses vdsat + 100 mV by up to 14.4 mV (m1_margin_mv, ff_1v6_cold), as at ss; its full scale
+still moves at most 0.223 LSB over 0.35-1.2 V (sf_1v6_cold). The largest kicks are at ff_high_rc:
+vbn_kick_uv 103 uV, vbc_kick_mv 3.2 mV, glitch_fc -380 fC.
+
 Budgets revised
 ---------------
 
