@@ -16,7 +16,7 @@ proc bench::env {name} {
 
 proc bench::vdd {} { return [expr {double([bench::env SIGNOFF_VDD])}] }
 
-# The output is judged to 0.01 LSB, 4e-5 of full scale, where the default reltol would be 0.26 LSB
+# the output is judged to 0.01 LSB, 4e-5 of full scale, where the default reltol would be 0.26 LSB
 # (design review R3). MOOLAT_TOL_SCALE divides every tolerance, for the rerun at a tenth.
 # gmin 1e-15 S: at the default 1e-12 S the code sweeps fell into gmin stepping (notes/failures.md).
 proc bench::options {kind} {
@@ -83,8 +83,8 @@ proc bench::code_sources {code} {
     return [join $lines \n]
 }
 
-# The code sweeps drive the switch lines from this stand-in with the decoder's logic at the rails.
-# With the transistor decoder, Newton starts each code from the last with the latches on the wrong
+# the code sweeps drive the switch lines from this stand-in with the decoder's logic at the rails.
+# with the transistor decoder, Newton starts each code from the last with the latches on the wrong
 # side (600 iterations a code and a transient fallback were met, R14), and the decoder nearly
 # doubles the devices. inl checks the stand-in against the transistor decoder (decoder_delta_lsb).
 variable bench::decoder_pins {}
@@ -112,7 +112,7 @@ proc bench::decoder_stand_in {} {
     return [join $lines \n]
 }
 
-# The lines of one subcircuit, continuations joined, in lower case.
+# the lines of one subcircuit, continuations joined, in lower case
 proc bench::subckt_lines {text name} {
     set inside 0
     set out {}
@@ -197,10 +197,10 @@ proc bench::decoder_nodeset {code range} {
     return ".nodeset [join $words]"
 }
 
-# Each unit source M1 and cascode M2 of dac_array, as the netlist holds them: instances xu_RR_CC
+# each unit source M1 and cascode M2 of dac_array, as the netlist holds them: instances xu_RR_CC
 # in the schematic; in the extracted array, flat devices whose diffusion is on the labelled net
 # xu_RR_CC_n (Magic keeps no drain and source order), gate on VBN (M1) or VBC (M2).
-# Returns {r c} -> {tag RR_CC m1 PATH m2 PATH n NODE}, paths below the array instance;
+# returns {r c} -> {tag RR_CC m1 PATH m2 PATH n NODE}, paths below the array instance;
 # exactly one of each a site, n x n sites, or an error (R2, R13).
 proc bench::find_units {text n} {
     set lines [bench::subckt_lines $text dac_array]
@@ -412,7 +412,7 @@ proc bench::sunk {branch} {
     return [lmap v $branch {expr {-$v}}]
 }
 
-# A deck of the whole DAC at a code, the gradient applied and read back. The transistor decoder
+# a deck of the whole DAC at a code, the gradient applied and read back. The transistor decoder
 # has its nodes set from the code, so that the first operating point needs no gmin stepping; a
 # sweep takes the stand-in (a sweep point with the nodeset took three times the iterations, and
 # the low range fell into gmin stepping at every point without it).
