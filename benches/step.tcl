@@ -34,18 +34,13 @@ bench::main {
 
     # the settled point at code 128, each range, with the decoder's stand-in: at a tenth of the
     # tolerances the transistor decoder's operating point fell back to a transient one
-    set ctl [list "set num_threads=1" {*}[bench::gradient]]
+    set ctl {}
     foreach range {high low} level [list $vdd 0] {
         lappend ctl "alter vrange dc = $level" "op" "let i = -vload#branch" "let a = v(xdut.vbn)" \
             "let c = v(xdut.vbc)" "echo figure i_$range \$&i" "echo figure vbn_$range \$&a" \
             "echo figure vbc_$range \$&c"
     }
-    set deck "$dir/step_dc.sp"
-    bench::write $deck [join [list [bench::head "step_dc: code 128, both ranges" dc [bench::decoder_stand_in]] \
-        [bench::dut] [bench::tia_load] [bench::code_sources 128] [bench::driven range $vdd] \
-        [bench::driven le $vdd] ".control" {*}$ctl ".endc" ".end"] \n]
-    set dclog [bench::ngspice $deck]
-    bench::check_readback $dclog $latin latin
+    set dclog [bench::decoder_deck step_dc dc 128 1 [list [bench::tia_load]] $ctl stand-in]
 
     foreach range {high low} level {1 0} {
         lassign [bench::echoed $dclog i_$range vbn_$range vbc_$range] fin vbn vbc
