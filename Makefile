@@ -1,13 +1,13 @@
 SIGNOFF = signoff
 CROSSINGS = ff_1v6_hot,ff_1v6_cold,ss_1v98_cold,sf_1v6_cold,sf_1v6_hot,fs_1v6_cold,fs_1v6_hot,tt_cold,tt_hot,ss_low_rc,ff_high_rc
 
-.PHONY: test typical array layout tcltest signoff pending crossings decoder decoder-bench
+.PHONY: test typical array layout model flow plots tcltest signoff pending crossings decoder decoder-bench
 test: tcltest decoder-bench signoff pending
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: layout
+signoff: layout model
 	$(SIGNOFF) run signoff/dac_array.toml
 	$(SIGNOFF) run signoff/moolat.toml
 
@@ -15,13 +15,18 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
 
-typical: layout
+typical: layout model
 	$(SIGNOFF) sim signoff/moolat.toml inl --corner tt
 	tclsh tcl/transfer.tcl build/signoff/moolat.sim.inl/spec/inl/tt
 
 # not in CI: once, and after a change that moves a corner
-crossings: layout
+crossings: layout model
 	$(SIGNOFF) sim signoff/crossings.toml ratio compliance step array --corner $(CROSSINGS)
+
+model: build/model/moolat.osdi
+build/model/moolat.osdi: model/moolat.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 array: spice/dac_array.spice
 spice/dac_array.spice: tcl/placement.tcl
@@ -46,6 +51,14 @@ build/decoder/dac_decoder.v: rtl/dac_decoder.sv synth/dac_decoder.tcl synth/dac_
 
 spice/dac_decoder.spice: build/decoder/dac_decoder.v synth/gate2spice.tcl
 	tclsh synth/gate2spice.tcl $< $(DECODER_KIT_SPICE) $@
+
+# the decoder placed and routed; the flow bench runs it again in its own folder
+flow:
+	bash flow/run.sh build/flow
+
+# the datasheet's plots, from the last sign-off run's data under build/signoff/moolat
+plots: layout
+	$(MAKE) -C doc/plots
 
 decoder-bench:
 	bash benches/decoder.sh

@@ -1,11 +1,4 @@
 #!/usr/bin/env bash
-# decoder bench (command, no corners): dac_decoder against the reference of
-# tests/dac_decoder_tb.sv, every input and LE hold, on the RTL and on a gate netlist
-# synthesised fresh into build/decoder/; and the committed spice/dac_decoder.spice
-# against the one made fresh from it.
-# Prints one figure line at the end: failures = disagreeing vectors (RTL + gate
-# netlist) + 1 if the committed SPICE netlist is stale. Exits non-zero, printing no
-# figure, when a tool is missing or a step cannot run.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -13,6 +6,7 @@ cd "$root"
 export TMPDIR=/tmp          # yosys's abc hangs on a long TMPDIR
 export TERM=${TERM:-dumb}   # ... or with TERM unset
 
+# a step that cannot run prints no figure
 die() { echo "decoder bench: $*" >&2; exit 2; }
 
 for tool in yosys tclsh iverilog vvp cmp; do
@@ -29,13 +23,13 @@ out=build/decoder
 mkdir -p "$out"
 rm -f "$out/dac_decoder.v" "$out/dac_decoder.spice" "$out"/*.vvp "$out"/*.sim.log
 
-# Fresh gate netlist and SPICE netlist (the commands of `make decoder`).
+# the commands of `make decoder`, into build/decoder
 yosys -q -l "$out/yosys.log" -c synth/dac_decoder.tcl >/dev/null 2>&1 \
     || die "yosys failed, see $out/yosys.log"
 tclsh synth/gate2spice.tcl "$out/dac_decoder.v" "$kit/spice/sky130_fd_sc_hd.spice" \
     "$out/dac_decoder.spice" || die "gate2spice failed"
 
-# run NAME SOURCES...: compile and simulate the bench; sets count to its disagreements.
+# sets count to the bench's disagreeing vectors
 run() {
     local name=$1; shift
     iverilog -g2012 -o "$out/$name.vvp" "$@" >"$out/$name.compile.log" 2>&1 \
@@ -70,4 +64,5 @@ else
     echo "spice/dac_decoder.spice: equals a fresh one"
 fi
 
+# disagreeing vectors, plus one for a stale netlist
 echo "failures = $((n_rtl + n_gate + stale))"

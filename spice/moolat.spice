@@ -1,8 +1,3 @@
-* moolat: 8-bit segmented current-steering DAC (SKY130), top level. Wiring only.
-* Sinks code x I_LSB from OUT (the TIA input); I_LSB = IREF/8 (RANGE = 1) or IREF/32 (RANGE = 0).
-* The steered-away current goes to DUMP (tie to VDD), so the quiescent current is I(VDD) alone.
-* Thermometer step k (T_k, k = 1..15) is sw[k-1] = (D7..D4 >= k); B0..B3 take D0..D3; BT (one unit)
-* is always dumped through a pair with fixed gates, so all 256 units see the same drain conditions.
 .include "dac_decoder.spice"
 .include "dac_mirror.spice"
 .include "dac_bias.spice"
@@ -37,10 +32,12 @@ xsw_b0 OUT DUMP B0 sw15 sw_n15 VSS dac_switch units=1
 xsw_b1 OUT DUMP B1 sw16 sw_n16 VSS dac_switch units=2
 xsw_b2 OUT DUMP B2 sw17 sw_n17 VSS dac_switch units=4
 xsw_b3 OUT DUMP B3 sw18 sw_n18 VSS dac_switch units=8
+* BT, one unit, always dumped through a pair with fixed gates, so all 256 units see the same drain
+* conditions
 xsw_bt OUT DUMP BT VSS VDD VSS dac_switch units=1
-* wire loads of the undrawn top level, at about 0.1 fF/um of metal 2: each switch line about
-* 100 um from the decoder beside the switch row, OUT about 300 um along the row to its pin.
-* The drawn array's nets carry their extracted capacitance instead.
+* wire loads of the undrawn top level, about 0.1 fF/um of metal 2: each switch line about 100 um from
+* the decoder beside the switch row, OUT about 300 um along the row to its pin. The drawn array's nets
+* carry their extracted capacitance instead.
 csw0 sw0 VSS 10f
 csw1 sw1 VSS 10f
 csw2 sw2 VSS 10f

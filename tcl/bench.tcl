@@ -440,6 +440,70 @@ proc bench::decoder_op {name code range control} {
     return [bench::decoder_deck $name dc $code $range [list [bench::tia_load]] [list op {*}$control]]
 }
 
+# the groups at dac_array's ports, with their weights in units
+variable bench::weights {t1 16 t2 16 t3 16 t4 16 t5 16 t6 16 t7 16 t8 16 t9 16 t10 16 t11 16 t12 16
+    t13 16 t14 16 t15 16 b3 8 b2 4 b1 2 b0 1 bt 1}
+
+# the blocks without the decoder or the top level: every group through its own switch into its own
+# source, at 0.6 V and at 0.7 V, each range, gradient applied. BT stays dumped, as in the DAC.
+# returns range -> group -> {i A g S}
+proc bench::block_run {name} {
+    variable weights
+    variable array
+    set dir [bench::env SIGNOFF_DIR]
+    set vdd [bench::vdd]
+    set groups [dict keys $weights]
+    set lines [list [bench::head "$name: mirror, bias, array and switches, each group on its own source" dc] \
+        "vdd vdd 0 $vdd" "vdump dump 0 $vdd" "vrefs vrefs 0 $vdd" "iref vrefs iref 1u" \
+        "vrng rng 0 $vdd" "vrng_n rng_n 0 0" \
+        "xmir iref vbn vbc rng rng_n vdd 0 dac_mirror" "xbias vbn vbc vdd 0 dac_bias" \
+        "xarr [join $groups] vbn vbc 0 dac_array"]
+    dict for {g units} $weights {
+        set gates [expr {$g eq "bt" ? "0 vdd" : "vdd 0"}]
+        lappend lines "xsw_$g out_$g dump $g $gates 0 dac_switch units=$units" "vout_$g out_$g 0 0.6"
+    }
+    set saved $array
+    set array xarr
+    set ctl [list "set num_threads=1" {*}[bench::gradient]]
+    set array $saved
+    foreach range {high low} level [list $vdd 0] {
+        lappend ctl "alter vrng dc = $level" "alter vrng_n dc = [expr {$vdd - $level}]"
+        foreach v {0.6 0.7} {
+            foreach g $groups { lappend ctl "alter vout_$g dc = $v" }
+            lappend ctl "op"
+            foreach g $groups { lappend ctl "let i = -vout_$g#branch" "echo figure ${range}_${g}_$v \$&i" }
+        }
+    }
+    set deck "$dir/$name.sp"
+    bench::write $deck [join [concat $lines ".control" $ctl ".endc" ".end"] \n]
+    set log [bench::ngspice $deck]
+    bench::check_readback $log [bench::shifts latin] latin
+    set out [dict create]
+    foreach range {high low} {
+        foreach g $groups {
+            lassign [bench::echoed $log ${range}_${g}_0.6 ${range}_${g}_0.7] i6 i7
+            dict set out $range $g [dict create i $i6 g [expr {($i7 - $i6) / 0.1}]]
+        }
+    }
+    return $out
+}
+
+# the model's card, its group currents and conductances from a block run
+proc bench::model_card {blocks {tau 100e-9}} {
+    set words [list ".model moolat_model moolat vout0=0.6 tau=$tau"]
+    dict for {range groups} $blocks {
+        dict for {g ig} $groups {
+            if {$g eq "bt"} continue
+            lappend words [format "+ i_%s_%s=%.12e g_%s_%s=%.12e" $range $g [dict get $ig i] $range $g [dict get $ig g]]
+        }
+    }
+    return [join $words \n]
+}
+
+proc bench::model_dut {} {
+    return "vdd vdd 0 [bench::vdd]\nndut out vdd 0 range d7 d6 d5 d4 d3 d2 d1 d0 moolat_model"
+}
+
 proc bench::figure {name value {fmt %.6g}} {
     puts "$name = [format $fmt $value]"
 }

@@ -1,15 +1,6 @@
-# linearity.tcl: static linearity of a DAC ramp, as every moolat bench takes it (architecture:
-# "INL is endpoint INL (line through codes 0 and 255), DNL against that line's step").
-#   lsb     = (I[N-1] - I[0]) / (N - 1)
-#   inl(k)  = (I[k] - I[0]) / lsb - k                 k = 0..N-1
-#   dnl(k)  = (I[k] - I[k-1]) / lsb - 1               k = 1..N-1
-# max_inl and max_dnl are the largest magnitudes (a -0.9 LSB DNL is reported as 0.9), with the
-# codes where they occur (the first such code on a tie).
-
 namespace eval linearity {}
 
-# A finite double written as a decimal number (1.25e-07, -3, .5). Rejects NaN, Inf, a value
-# that overflows, hex, "" and words.
+# a finite decimal number (1.25e-07, -3, .5); NaN, Inf, an overflow, hex, "" and words are rejected
 proc linearity::Number {value where} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
             || ![string is double -strict $value]
@@ -19,8 +10,11 @@ proc linearity::Number {value where} {
     return [expr {double($value)}]
 }
 
-# extract currents ?bits?: a dict with lsb, inl (N values), dnl (N-1 values, codes 1..N-1),
-# max_inl, max_inl_code, max_dnl, max_dnl_code.
+# endpoint INL (the line through the first and last codes) and DNL against that line's step:
+#   lsb     = (I[N-1] - I[0]) / (N - 1)
+#   inl(k)  = (I[k] - I[0]) / lsb - k                 k = 0..N-1
+#   dnl(k)  = (I[k] - I[k-1]) / lsb - 1               k = 1..N-1
+# max_inl and max_dnl are magnitudes, at the first such code on a tie
 proc linearity::extract {currents {bits 8}} {
     if {![regexp {^[1-9][0-9]?$} $bits] || [scan $bits %d b] != 1 || $b < 1 || $b > 16} {
         error "linearity: bits '$bits' is not a plain decimal integer from 1 to 16"
@@ -57,8 +51,7 @@ proc linearity::extract {currents {bits 8}} {
         max_dnl $max_dnl max_dnl_code $max_dnl_code]
 }
 
-# A ramp file: one current a line, '#' starts a comment, blank lines skipped. Returns the values as
-# written; extract checks them.
+# one current a line, '#' starts a comment; extract checks the values
 proc linearity::read_file {path} {
     set f [open $path]
     set text [read $f]

@@ -1,33 +1,16 @@
-# placement.tcl: placement of the moolat unit array (architecture, "The array").
-#
-# 256 unit current sources on a 16x16 grid, row r and column c from 0, in a ring of dummies
-# (18x18 sites). The grid is a complete Latin square: group (symbol) at (r, c) is
-#   g(r, c) = ((f[c] - 1 + r) mod n) + 1,   first row f = 1, 2, n, 3, n-1, 4, ..., n/2+2, n/2+1,
-# so every group holds one unit in each row and each column. Thermometer step k (port Tk) turns on
-# the k-th group of the first row; the row's last group is the binary (LSB) group, cut into B3 (8),
-# B2 (4), B1 (2), B0 (1) and BT (1, always dumped).
-#
-# Sourced by the benches (namespace placement, no side effects); run as a command it writes the
-# array netlist or prints the placement:
-#   tclsh tcl/placement.tcl write spice/dac_array.spice
-#   tclsh tcl/placement.tcl print
-
 namespace eval placement {
-    # Threshold to current of a unit: 1 mV of dVt ~ 2.5% of a unit current (gm/Id ~ 25/V, low
-    # range), used to state the LSB split's errors in LSB.
+    # 1 mV of dVt is about 2.5 % of a unit current (gm/Id about 25/V, low range)
     variable lsb_per_mv 0.025
-    # Candidates for B3 kept by the split search (see lsb_split).
+    # B3 candidates the split search keeps
     variable split_keep 64
-    # Split found, by size.
+    # split found, by size
     variable split_cache [dict create]
-    # Sites of each net in both placements, by size (see sequential_site).
+    # sites of each net in both placements, by size
     variable site_cache [dict create]
 }
 
-# ---- input ---------------------------------------------------------------------------------------
-
-# Digits only, read in decimal. Tcl's own reading takes " 016 " as 14 and 08 as a bad octal; a
-# regexp on the text, then `scan %d` with nothing left over, reads neither.
+# digits only, in decimal: Tcl's own reading takes " 016 " as 14 and 08 as a bad octal, so a regexp
+# on the text, then `scan %d` with nothing left over, reads neither
 proc placement::Decimal {value what rule} {
     if {![regexp {^[0-9]+$} $value] || [scan $value %d%c v rest] != 1} {
         error "placement: $what '$value' is not a plain decimal integer ($rule)"
@@ -35,9 +18,8 @@ proc placement::Decimal {value what rule} {
     return $v
 }
 
-# An array size: a plain decimal integer (no sign, no leading zero, no spaces, no 0x, no exponent),
-# even, 2..64. `string is integer -strict` rejects "", words, 1e1 and 08 (a bad octal) but takes
-# " 016 ", -16, +16 and 0x10, which the digits-only reading then rejects.
+# `string is integer -strict` takes " 016 ", -16, +16 and 0x10, which the digits-only reading then
+# rejects
 proc placement::size {value} {
     set rule "an even size from 2 to 64, written as plain decimal digits without sign, spaces or leading zero"
     set digits [regexp {^[0-9]+$} $value]
@@ -54,14 +36,12 @@ proc placement::size {value} {
     return $v
 }
 
-# A row or column index as written in an instance name (xu_08_09): decimal digits, leading zeros
-# allowed, so 08 and 09 read as 8 and 9.
+# index in an instance name: leading zeros allowed, so 08 and 09 read as 8 and 9
 proc placement::index {value} {
     return [placement::Decimal $value index "row and column indices are decimal digits, such as 08"]
 }
 
-# {r c} of an instance name xu_RR_CC (a unit, array coordinates) or xd_RR_CC (a dummy, ring
-# coordinates); with n, checked against the array (0..n-1) or the ring (0..n+1).
+# {r c} of xu_RR_CC (a unit, array sites) or xd_RR_CC (a dummy, ring sites, one more each side)
 proc placement::site {name {n ""}} {
     if {![regexp {(?i)^(xu|xd)_([^_]+)_([^_]+)$} $name -> kind rr cc]} {
         error "placement: '$name' is not an instance name xu_RR_CC or xd_RR_CC"
@@ -76,9 +56,7 @@ proc placement::site {name {n ""}} {
     return [list $r $c]
 }
 
-# ---- the square ----------------------------------------------------------------------------------
-
-# First row: 1, 2, n, 3, n-1, 4, ..., n/2+2, n/2+1.
+# first row 1, 2, n, 3, n-1, 4, ..., n/2+2, n/2+1
 proc placement::first_row {n} {
     set n [placement::size $n]
     set f {}
@@ -94,12 +72,13 @@ proc placement::first_row {n} {
     return $f
 }
 
+# g(r, c) = ((f[c] - 1 + r) mod n) + 1: every group holds one unit in each row and each column
 proc placement::group {r c n} {
     set f [placement::first_row $n]
     return [expr {(([lindex $f $c] - 1 + $r) % $n) + 1}]
 }
 
-# The square: a list of n rows, each a list of n groups.
+# the square, n rows of n groups
 proc placement::latin {n} {
     set f [placement::first_row $n]
     set rows {}
@@ -111,12 +90,12 @@ proc placement::latin {n} {
     return $rows
 }
 
-# Switching order: the group thermometer step k turns on, k = 1..n-1 (the first row's order).
+# switching order: step k turns on the first row's k-th group
 proc placement::order {n} {
     return [lrange [placement::first_row $n] 0 end-1]
 }
 
-# Symbol order 1, 2, ..., n-1 (group n binary): the comparison for the residual.
+# symbol order 1..n-1, the residual's comparison
 proc placement::symbol_order {n} {
     set n [placement::size $n]
     set o {}
@@ -124,12 +103,12 @@ proc placement::symbol_order {n} {
     return $o
 }
 
-# The binary (LSB) group: the first row's last.
+# binary (LSB) group, the first row's last
 proc placement::lsb_group {n} {
     return [lindex [placement::first_row $n] end]
 }
 
-# Units of group g, in ascending (r, c) order.
+# units of group g, in ascending (r, c) order
 proc placement::units {g n} {
     set out {}
     set r 0
@@ -144,22 +123,20 @@ proc placement::units {g n} {
     return $out
 }
 
-# ---- the gradient (benches only) -----------------------------------------------------------------
-
-# Coordinates about the array centre, in unit pitches.
+# coordinates about the array centre, in unit pitches; the gradient serves the benches only
 proc placement::xy {r c n} {
     set h [expr {($n - 1) / 2.0}]
     return [list [expr {$c - $h}] [expr {$r - $h}]]
 }
 
-# dVt in mV: 0.1 (x cos 30deg + y sin 30deg) + 0.02 (x^2 + y^2) + 0.01 x y.
+# dVt in mV: 0.1 (x cos 30deg + y sin 30deg) + 0.02 (x^2 + y^2) + 0.01 x y
 proc placement::dvt_mv {r c n} {
     lassign [placement::xy $r $c $n] x y
     set a [expr {acos(-1) / 6.0}]
     return [expr {0.1 * ($x * cos($a) + $y * sin($a)) + 0.02 * ($x*$x + $y*$y) + 0.01 * $x * $y}]
 }
 
-# The array's mean dVt in mV (0.85 for 16: the linear and x y terms sum to 0).
+# mean dVt in mV, 0.85 for 16 (the linear and x y terms sum to 0)
 proc placement::mean_dvt_mv {n} {
     set m 0.0
     for {set r 0} {$r < $n} {incr r} {
@@ -168,11 +145,9 @@ proc placement::mean_dvt_mv {n} {
     return [expr {$m / ($n * $n)}]
 }
 
-# Running x y residual of a switching order (a list of the n-1 unary groups in step order):
-#   sums       x y summed over the units on after each step (pitch^2),
-#   residuals  those sums less the straight line through step 0 and the last step, which is what
-#              an endpoint line takes out (the figures the architecture gives: 367 and 1329),
-#   max, max_step   the largest |residual| and its step; max_sum the largest |sum|.
+# running x y residual of an order of the n-1 unary groups: x y summed over the units on after each
+# step (pitch^2), less the line through step 0 and the last step, as an endpoint line takes it out
+# (the architecture gives 367 and 1329)
 proc placement::residual {order n} {
     set n [placement::size $n]
     if {[llength $order] != $n - 1} {
@@ -217,9 +192,7 @@ proc placement::residual {order n} {
     return [dict create sums $sums residuals $residuals max $max max_step $max_step max_sum $max_sum]
 }
 
-# ---- the LSB group's split -----------------------------------------------------------------------
-
-# Combinations of k items of a list, in order.
+# combinations of k items of a list, in order
 proc placement::Choose {items k} {
     if {$k == 0} { return [list {}] }
     if {[llength $items] < $k} { return {} }
@@ -231,11 +204,10 @@ proc placement::Choose {items k} {
     return [concat $out [placement::Choose [lrange $items 1 end] $k]]
 }
 
-# The error of each weight, in LSB, of a split (dict B3 {{r c} ...} ... BT): the gradient's share
-# the weight carries against its nominal share, the array's mean dVt m on each unit:
+# error of each weight of a split in LSB, against the array's mean dVt m on each unit:
 #   e(B) = -lsb_per_mv * sum over the units of B of (dVt - m)
-# (a higher threshold is less current). max_code is the largest |error| of any binary code 0..15
-# (the sum of the errors of its set bits), the split's criterion.
+# (a higher threshold is less current); max_code, the split's criterion, is the largest |error| of a
+# binary code 0..15
 proc placement::split_errors {split n} {
     variable lsb_per_mv
     set m [placement::mean_dvt_mv $n]
@@ -253,15 +225,11 @@ proc placement::split_errors {split n} {
     return [dict create errors $e mean_mv $m max_code [expr {max($pos, $neg)}]]
 }
 
-# The split of the LSB group (n = 16): 16 units, one per row and column, into B3 (8), B2 (4),
-# B1 (2), B0 (1), BT (1). Criterion: the largest error of any binary code 0..15 (split_errors),
-# smallest wins; ties go to the first found. The whole space is about 1.1e7 splits, too many for
-# Tcl, so the search is exhaustive over a reduced space: every 8-unit B3 (12870) is ranked by its
-# own |error| (lsort is stable: ties keep enumeration order), the best split_keep (64) are kept,
-# and for each every split of the other 8 units into B2, B1, B0 and BT (840) is tried: 53760
-# splits, under a second. BT is never steered to OUT, so its error enters no code. (An exhaustive
-# search of all splits, a C program run once while writing this, not kept, found the same split.)
-# Returns dict B3 {{r c} ...} B2 ... B1 ... B0 ... BT ..., units in ascending (r, c) order.
+# the 1.1e7 splits of the LSB group are too many for Tcl, so the search is exhaustive over a reduced
+# space: the split_keep best of the 12870 B3 by their own |error| (lsort is stable, so ties keep
+# their order), each with all 840 splits of the other 8 units, 53760 splits in under a second. The
+# smallest largest-code error wins, the first found on a tie. A C program run once over all splits,
+# not kept, found the same split. BT is never steered to OUT, so its error enters no code.
 proc placement::lsb_split {{n 16}} {
     variable split_cache
     variable split_keep
@@ -279,7 +247,7 @@ proc placement::lsb_split {{n 16}} {
     set idx {}
     for {set i 0} {$i < [llength $units]} {incr i} { lappend idx $i }
 
-    # B3 candidates by |own error|.
+    # B3 candidates by own |error|
     set ranked {}
     foreach b3 [placement::Choose $idx 8] {
         set s 0.0
@@ -328,9 +296,7 @@ proc placement::lsb_split {{n 16}} {
     return $split
 }
 
-# ---- nets and the sequential placement -----------------------------------------------------------
-
-# The array port the unit at (r, c) drives: Tk (thermometer step k), or B3, B2, B1, B0, BT.
+# port the unit at (r, c) drives: Tk (thermometer step k), B3, B2, B1, B0 or BT
 proc placement::net {r c n} {
     set n [placement::size $n]
     foreach {v what} [list $r row $c column] {
@@ -347,7 +313,7 @@ proc placement::net {r c n} {
     error "placement: unit ($r, $c) is in no net"
 }
 
-# Nets of the whole Latin array: n rows of n nets.
+# nets of the Latin array, n rows of n
 proc placement::nets {n} {
     set rows {}
     for {set r 0} {$r < $n} {incr r} {
@@ -358,8 +324,7 @@ proc placement::nets {n} {
     return $rows
 }
 
-# The comparison placement: units filled row by row in switching order, the binary group last.
-# Row k-1 holds thermometer step k; the last row holds B3, B2, B1, B0, BT in that order.
+# the comparison placement: row k-1 holds step k, the last row B3, B2, B1, B0, BT
 proc placement::sequential {n} {
     set n [placement::size $n]
     set flat {}
@@ -370,8 +335,7 @@ proc placement::sequential {n} {
     return $rows
 }
 
-# The site {r c} the unit at (r, c) of the Latin array would have in the sequential placement:
-# same net, same place within the net (units of a net taken in ascending (r, c) order).
+# site of the Latin array's unit (r, c) in the sequential placement: same net, same place in it
 proc placement::sequential_site {r c n} {
     variable site_cache
     set n [placement::size $n]
@@ -392,8 +356,6 @@ proc placement::sequential_site {r c n} {
     return [lindex [dict get $map "seq $net"] $k]
 }
 
-# ---- netlist and report --------------------------------------------------------------------------
-
 proc placement::ports {n} {
     set p {}
     for {set k 1} {$k < $n} {incr k} { lappend p T$k }
@@ -403,16 +365,8 @@ proc placement::ports {n} {
 proc placement::netlist {{n 16}} {
     set n [placement::size $n]
     set ring [expr {$n + 2}]
-    set dummies [expr {$ring * $ring - $n * $n}]
     set L {}
-    lappend L "* dac_array: generated by `tclsh tcl/placement.tcl write spice/dac_array.spice`."
-    lappend L "* Do not edit: change tcl/placement.tcl and run it again."
-    lappend L "* $n x $n dac_unit in a complete Latin square, in a ring of $dummies dummies (architecture, \"The array\")."
-    lappend L "* xu_RR_CC: unit at row RR, column CC of the array (00..[format %02d [expr {$n - 1}]])."
-    lappend L "* xd_RR_CC: dummy at row RR, column CC of the ring's sites (00..[format %02d [expr {$ring - 1}]]);\
-        unit (r, c) sits at ring site (r+1, c+1)."
-    lappend L "* Thermometer step k (port Tk) turns on the k-th group of the first row, groups [placement::order $n]."
-    lappend L "* Group [placement::lsb_group $n] is binary: B3 8 units, B2 4, B1 2, B0 1, BT 1 (always dumped)."
+    lappend L "* This file is generated by `tclsh tcl/placement.tcl write spice/dac_array.spice`. Do not edit it."
     lappend L ".include \"dac_unit.spice\""
     lappend L ""
     lappend L ".subckt dac_array [join [placement::ports $n]]"
@@ -425,7 +379,7 @@ proc placement::netlist {{n 16}} {
         }
         incr r
     }
-    lappend L "* dummy ring: drain, gates and source on VSS"
+    lappend L "* dummy ring, every pin on VSS"
     for {set r 0} {$r < $ring} {incr r} {
         for {set c 0} {$c < $ring} {incr c} {
             if {$r == 0 || $c == 0 || $r == $ring - 1 || $c == $ring - 1} {

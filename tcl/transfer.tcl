@@ -1,12 +1,9 @@
-# transfer.tcl: print the transfer curve and INL/DNL of an inl bench run, both ranges.
-#   tclsh tcl/transfer.tcl RUN_FOLDER     (the folder of one inl run, e.g. build/signoff/moolat.sim.inl/spec/inl/tt)
-# One line a code: the current sunk at high and low range (nA) with INL and DNL in LSB of each,
-# from the Latin-square run of the bench (gradient applied); then the largest magnitudes.
 source [file join [file dirname [info script]] linearity.tcl]
 source [file join [file dirname [info script]] bench.tcl]
 
 if {[llength $argv] != 1} { puts stderr "usage: tclsh tcl/transfer.tcl RUN_FOLDER"; exit 2 }
 set dir [lindex $argv 0]
+# the Latin-square run, gradient applied
 foreach range {high low} {
     set f [file join $dir inl_latin_$range.data]
     if {![file exists $f]} { puts stderr "transfer.tcl: no $f (run the inl bench first)"; exit 1 }

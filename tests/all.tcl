@@ -1,14 +1,8 @@
-# all.tcl: runs every tests/*.test with tcltest, from the project root:  tclsh tests/all.tcl
-#
-# Each test file runs in a fresh interpreter. The closing line is "N passed, N failed". A failed
-# case listed in tests/misses.txt (one test name a line, the reason after a '#') counts as failed
-# but does not fail the run. Exit 0 when every failed case is listed; exit 1 when one is not,
-# when a test file errors, or when no test ran.
-
 package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 
-# Known misses: name -> reason.
+# known misses, a test name and its reason a line: a listed failure counts as failed but does not
+# fail the run
 proc read_misses {path} {
     set misses [dict create]
     if {![file exists $path]} { return $misses }
@@ -28,8 +22,7 @@ proc read_misses {path} {
     return $misses
 }
 
-# Source one test file in a fresh interpreter; every tcltest case is recorded as passed, failed
-# or skipped by comparing tcltest's counters around it. Returns {results error}.
+# one test file in a fresh interpreter; each case's outcome from tcltest's counters around it
 proc run_file {path} {
     set i [interp create]
     $i eval [list set ::argv0 $path]

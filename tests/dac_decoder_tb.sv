@@ -1,15 +1,3 @@
-// dac_decoder_tb: the decoder against a reference written here, over every input.
-//
-// The reference builds the thermometer as 2^msb - 1 and the binary bits by division,
-// not by the RTL's comparisons. Checked, with 20 ns a vector:
-//   1. le = 1: all 256 codes x both ranges (512 vectors), outputs follow the inputs;
-//   2. LE hold: for each of the 512 inputs latched at a falling le, the inputs run
-//      through all 512 inputs with le = 0 (512 x 512 vectors): the outputs keep the
-//      latched value; then the inputs go to the complement of the latched one and
-//      le = 1 again: the outputs update (512 vectors).
-// A vector disagrees when any of sw, sw_n, rng, rng_n differs from the reference or is
-// X or Z. The bench prints the number of disagreeing vectors. The same bench runs on
-// the RTL and on the gate netlist (kit models, unit delays).
 `timescale 1ns / 1ps
 
 module dac_decoder_tb;
@@ -25,7 +13,8 @@ module dac_decoder_tb;
     .sw(sw), .sw_n(sw_n), .rng(rng), .rng_n(rng_n)
   );
 
-  // Reference: {rng_n, rng, sw_n, sw} for a code and a range.
+  // reference {rng_n, rng, sw_n, sw}: the thermometer as 2^msb - 1 and the binary bits by
+  // division, not by the RTL's comparisons
   function automatic logic [39:0] expect_of(input int code, input int rg);
     int unsigned therm;
     int unsigned bin;
@@ -39,6 +28,7 @@ module dac_decoder_tb;
   int vectors = 0;
   int fails   = 0;
 
+  // an X or Z disagrees too
   task automatic check(input logic [39:0] want, input string what);
     logic [39:0] got;
     got = {rng_n, rng, sw_n, sw};
@@ -52,12 +42,14 @@ module dac_decoder_tb;
   endtask
 
   initial begin
+    // power-up: le high from time zero, every output known one vector later
     le = 1'b1;
-    d = 8'h00;
-    range_i = 1'b0;
+    d = 8'h5a;
+    range_i = 1'b1;
     #20;
+    check(expect_of(8'h5a, 1), "power-up");
 
-    // 1. transparent: every input
+    // transparent: every input
     for (int rg = 0; rg < 2; rg++) begin
       for (int c = 0; c < 256; c++) begin
         d = c[7:0];
@@ -67,7 +59,7 @@ module dac_decoder_tb;
       end
     end
 
-    // 2. hold: every latched input against every later input, then reopen
+    // hold: every latched input against every later input, then reopen
     for (int hr = 0; hr < 2; hr++) begin
       for (int hc = 0; hc < 256; hc++) begin
         le = 1'b1;

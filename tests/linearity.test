@@ -1,10 +1,6 @@
-# linearity.test: tcl/linearity.tcl against ramps with known step errors (tests/cases) and input
-# it must reject (design review R5; architecture, "Views").
-# Run with the others by `tclsh tests/all.tcl`, or alone by `tclsh tests/linearity.test`.
-
 package require tcltest 2.5
 namespace import ::tcltest::*
-# Files the tests make go to a folder of their own, not the project.
+# files the tests make go to a folder of their own
 set testdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] moolat-tests-[pid]]
 file mkdir $testdir
 configure -tmpdir $testdir
@@ -19,7 +15,7 @@ proc figures {r} {
         [format %.5f [dict get $r max_dnl]] [dict get $r max_dnl_code]
 }
 
-# The error extract brings, or "accepted".
+# extract's error, or accepted
 proc rejection {args} {
     if {[catch {linearity::extract {*}$args} m]} { return $m }
     return accepted
@@ -69,7 +65,7 @@ test linearity-bits-4 {bits 4: 16 values, a +0.5 LSB step error at code 8} -body
     figures [linearity::extract $I 4]
 } -result {0.22581 7 0.45161 8}
 
-# ---- rejections ----------------------------------------------------------------------------------
+# rejected input, design review R5
 
 test linearity-reject-nan {a NaN (a failed point) is rejected, naming the code} -body {
     rejection [case ramp-nan-at-17.txt]

@@ -1,9 +1,6 @@
-# placement.test: tcl/placement.tcl (architecture, "The array" and "Views"; design review R2, R5, R11).
-# Run with the others by `tclsh tests/all.tcl`, or alone by `tclsh tests/placement.test`.
-
 package require tcltest 2.5
 namespace import ::tcltest::*
-# Files the tests make go to a folder of their own, not the project.
+# files the tests make go to a folder of their own
 set testdir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] moolat-tests-[pid]]
 file mkdir $testdir
 configure -tmpdir $testdir
@@ -11,7 +8,7 @@ configure -tmpdir $testdir
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl placement.tcl]
 
-# Rows of a whitespace-separated table, '#' comment lines skipped.
+# rows of a whitespace-separated table, '#' lines skipped
 proc read_table {path} {
     set f [open $path]
     set rows {}
@@ -24,7 +21,7 @@ proc read_table {path} {
     return $rows
 }
 
-# "" when every row and every column of the square holds each group 1..n once, else what is wrong.
+# "" when every row and every column holds each group 1..n once, else what is wrong
 proc latin_fault {rows n} {
     set all {}
     for {set g 1} {$g <= $n} {incr g} { lappend all $g }
@@ -39,13 +36,13 @@ proc latin_fault {rows n} {
     return ""
 }
 
-# The error a size brings from placement::size, or "accepted".
+# placement::size's error, or accepted
 proc size_error {value} {
     if {[catch {placement::size $value} msg]} { return $msg }
     return "accepted $msg"
 }
 
-# Instance lines of the netlist text: a dict name -> first node.
+# instance name to first node
 proc instances {text prefix} {
     set out [dict create]
     foreach line [split $text \n] {
@@ -55,8 +52,6 @@ proc instances {text prefix} {
     }
     return $out
 }
-
-# ---- first row and square ------------------------------------------------------------------------
 
 test placement-first-row-16 {first row for 16, as the specification prints it} -body {
     placement::first_row 16
@@ -93,7 +88,7 @@ test placement-order-16 {switching order: the first row but its last group; the 
     list [placement::order 16] [placement::lsb_group 16]
 } -result {{1 2 16 3 15 4 14 5 13 6 12 7 11 8 10} 9}
 
-# ---- rejected sizes and garbled input (review R5) ------------------------------------------------
+# rejected sizes and garbled input, design review R5
 
 foreach {tag value pattern} {
     odd-15      15       {*size '15' is odd*}
@@ -131,7 +126,7 @@ test placement-reject-through-commands {every command checks its size} -body {
     }
 } -result {1 1 1 1}
 
-# ---- indices as written in names (review R2: 08 and 09) ------------------------------------------
+# indices as written in names, design review R2 (08 and 09)
 
 test placement-index-08-09 {xu_08_09 reads as row 8, column 9} -body {
     list [placement::site xu_08_09] [placement::index 08] [placement::index 09] [placement::site xd_17_00 16]
@@ -149,11 +144,9 @@ test placement-site-outside {a unit name outside the array is rejected} -body {
 
 test placement-net-08-09 {the netlist's xu_08_09 drives the net of unit (8, 9)} -body {
     set inst [instances [placement::netlist 16] xu]
-    # By hand: f[9] = 6, group ((6 - 1 + 8) mod 16) + 1 = 14, the 7th of the first row: T7.
+    # by hand: f[9] = 6, group ((6 - 1 + 8) mod 16) + 1 = 14, the 7th of the first row: T7.
     list [dict get $inst xu_08_09] [placement::net 8 9 16] [placement::group 8 9 16]
 } -result {T7 T7 14}
-
-# ---- the LSB split (n = 16) ----------------------------------------------------------------------
 
 test placement-split-sizes {B3 B2 B1 B0 BT hold 8 4 2 1 1 units} -body {
     dict map {b us} [placement::lsb_split 16] {llength $us}
@@ -168,8 +161,8 @@ test placement-split-from-lsb-group {every unit of the split is from group 9, no
 } -result {9 16 16 1}
 
 test placement-split-criterion {the split's largest binary-code error is below 0.0045 LSB} -body {
-    # An exhaustive search of all 10810800 splits (a C program, run once while writing this test,
-    # not kept) found 0.00419 LSB as the smallest largest-code error, with this same split.
+    # a C program run once over all 10810800 splits, not kept, found 0.00419 LSB as the smallest
+    # largest-code error, with this same split
     set e [placement::split_errors [placement::lsb_split 16] 16]
     list [expr {[dict get $e max_code] < 0.0045}] [format %.3f [dict get $e mean_mv]]
 } -result {1 0.850}
@@ -178,7 +171,7 @@ test placement-split-other-size {the split is defined for 16 only} -body {
     list [catch {placement::lsb_split 32} m] $m
 } -result {1 {placement: the LSB split is defined for size 16 (the 8-bit DAC), not 32}}
 
-# ---- gradient and residual (review R11) ----------------------------------------------------------
+# gradient and residual, design review R11
 
 test placement-dvt-corner {dVt at (0, 0) and the array's mean, by hand} -body {
     # x = y = -7.5: 0.1 (-7.5 cos 30 - 7.5 sin 30) + 0.02 x 112.5 + 0.01 x 56.25 = 1.78798 mV.
@@ -217,8 +210,6 @@ test placement-residual-bad-order {an order with a repeated group is rejected} -
     list [catch {placement::residual {1 1 2 3 4 5 6 7 8 9 10 11 12 13 14} 16} m] $m
 } -result {1 {placement: group 1 appears twice in the order}}
 
-# ---- nets and the sequential placement -----------------------------------------------------------
-
 test placement-sequential-rows {sequential: row k-1 is Tk; the last row B3 x8, B2 x4, B1 x2, B0, BT} -body {
     set rows [placement::sequential 16]
     set bad {}
@@ -239,12 +230,10 @@ test placement-sequential-site {sequential_site maps the 256 units onto the 256 
             if {[lindex $seq {*}$s] ne [placement::net $r $c 16]} { incr bad }
         }
     }
-    # By hand: (0, 15) is group 9, the first unit of B2 in (r, c) order, so the first B2 site (15, 8);
+    # by hand: (0, 15) is group 9, the first unit of B2 in (r, c) order, so the first B2 site (15, 8);
     # (5, 3) is group 8 = step 14, the unit of row 5, so site (13, 5).
     list [llength [lsort -unique $sites]] $bad [placement::sequential_site 0 15 16] [placement::sequential_site 5 3 16]
 } -result {256 0 {15 8} {13 5}}
-
-# ---- the array netlist ---------------------------------------------------------------------------
 
 test placement-netlist-units {256 xu_ lines, each (r, c) once, on the nets 16 x T1..T15, 8/4/2/1/1 on B} -body {
     set inst [instances [placement::netlist 16] xu]
@@ -282,8 +271,6 @@ test placement-netlist-committed {spice/dac_array.spice is what the writer write
     close $f
     expr {$text eq [placement::netlist 16] ? "up to date" : "differs: run tclsh tcl/placement.tcl write spice/dac_array.spice"}
 } -result {up to date}
-
-# ---- as a command, and sourced -------------------------------------------------------------------
 
 test placement-command-write {`tclsh tcl/placement.tcl write PATH` writes the netlist} -setup {
     set tmp [makeFile {} dac_array_test.spice]

@@ -1,4 +1,3 @@
-# writes tests/cases/extracted-array.spice: tclsh tests/cases/extracted-array.tcl
 source [file join [file dirname [info script]] .. .. tcl placement.tcl]
 set n 16
 set lines [list "* extracted-style dac_array for tests/units.test, written by tests/cases/extracted-array.tcl" \

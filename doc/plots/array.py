@@ -1,0 +1,43 @@
+import datetime
+import hashlib
+import json
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+if len(sys.argv) != 4:
+    sys.exit("usage: $PYTHON_EXE array.py GDS REPORT_JSON TABLE_FOLDER")
+gds, report, tables = sys.argv[1:4]
+os.makedirs(tables, exist_ok=True)
+height = 800
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+# the kit's layer colours; KLayout's own where the file is missing
+lyp = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+if os.path.exists(lyp):
+    view.load_layer_props(lyp)
+view.max_hier()
+for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "false")):
+    view.set_config(key, value)
+box = view.active_cellview().cell.dbbox()
+width = round(height * box.width() / box.height())
+view.save_image_with_options(os.path.join(tables, "array.png"), width, height, 0, 0, 0, box, False)
+
+# the run is named only when this gds is the one it read
+with open(gds, "rb") as f:
+    digest = hashlib.sha256(f.read()).hexdigest()
+with open(report) as f:
+    inputs = json.load(f).get("inputs", {})
+run = datetime.datetime.fromtimestamp(os.path.getmtime(report), datetime.timezone.utc).strftime("%Y-%m-%d")
+built = datetime.datetime.fromtimestamp(os.path.getmtime(gds), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+if inputs.get("build/layout/dac_array.gds") == digest:
+    caption = f"the layout of the sign-off run of {run}"
+else:
+    caption = f"make layout of {built} UTC; the sign-off run of {run} read another build"
+with open(os.path.join(tables, "array.dims"), "w") as f:
+    f.write(f"left = {box.left}; bottom = {box.bottom}; step = {box.height() / height}\n")
+    f.write(f"across = {box.width()}; up = {box.height()}\n")
+    f.write(f'caption = "{caption}"\n')

@@ -97,3 +97,32 @@ Each: what failed, its cause, its fix. Newest last.
   to 1000, still gmin stepping at every code; the code sources straight on D7..D0 without their
   1 kOhm drivers, the same; gmin from 1e-15 to 1e-12 S, 71.3 a code, where the first cut found 1e-12
   ten times worse at tt. Open: signoff/pending newton_per_code.
+
+## The model
+- **OpenVAF rejected token pasting in a macro** (`i_high_``name`): "not found in the current
+  scope". Fix: the group macro takes the four parameter names as its arguments.
+- **A thermometer step of width 0.05 in the model left 2e-9 of a group on or off** (tanh(10) is not
+  1 in double precision). Fix: width 0.02, where tanh(25) is 1 to the last bit.
+- **A fourth fault with the VBC diode at L = 30 um stopped ngspice** ("could not find a valid
+  modelname"): the kit bins nfet_01v8 no longer than 20 um. Three slips tried at tt were caught by
+  no row they were run against: the VBC diode at L = 6 um (the source's length copied; model and
+  compliance met), the out switch at L = 2 um and 82 copies in the bias mirror (model met, 82 moving
+  fs_rout_mohm from 43 to 58 at high range). The mirror at 280 copies is the fault kept: iq 39 uA.
+
+## The decoder's flow
+- **The clock-tree step stopped on a don't-touch latch** (ODB-0370). Fix: the mark is lifted for
+  that step alone (flow/lift.tcl, flow/keep.tcl), and the timing repair runs after it once the mark
+  is back.
+- **global_connect skips don't-touch cells**, so their supply pins were left open in the netlist
+  (LVS 235 nets against 75). Fix: the mark is lifted around the power-grid step.
+- **ORFS's write_ref_sdc.tcl redefines LE at global route by its period alone**, so every stage after
+  routing timed a 5 us LE pulse instead of 5 ns. Fix: the SDC is read again after global route.
+- **KLayout wrote its report relative to the input's folder and the bench found none.** Fix: absolute
+  paths, and the bench fails unless the report exists.
+- **An untimed pin was counted once for each corner.** Fix: counted once.
+
+## Plots
+- **gnuplot is not installed on this host.** Fix: doc/plots/Makefile installs gnuplot-nox from
+  Debian when gnuplot is missing.
+- **report.json holds no time of its own.** The plots take the run's date from the file's
+  modification time.
