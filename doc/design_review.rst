@@ -3,15 +3,16 @@ moolat design review
 
 This is the project's review table. It names each finding of the plan's design review (R1 to R12
 of the first round, R13 to R16 of the second) and case 1 of the second review, with the test or
-run that answers it and that run's result. R15 is owed by the decoder's flow, which is not built.
+run that answers it and that run's result, and the planted faults.
 
 Runs named here:
 
-- *The sign-off run*: ``signoff run signoff/moolat.toml`` of 2026-12-22, started 00:11 UTC, on
-  the tree of the commit that added this page. The unit array is drawn and extracted (capacitance
-  only); the switches, mirror, bias and decoder are not drawn and run from their schematics.
-- *The array run*: ``signoff run signoff/dac_array.toml`` of 2026-12-22, 00:10 UTC, same tree:
-  SIGNOFF PASS.
+- *The sign-off run*: ``make signoff`` of 2026-12-22, started 02:10 UTC, on commit e4c82ac:
+  ``signoff run signoff/dac_array.toml`` (*the array run*, SIGNOFF PASS), then ``signoff run
+  signoff/moolat.toml``. The unit array is drawn and extracted (capacitance only); the switches,
+  mirror and bias run from their schematics and the decoder from its gate netlist. Every figure of
+  the first sign-off run (2026-12-22, 00:11 UTC, commit 024c8a1) that this page quoted came out
+  the same.
 - *The tenth run*: ``signoff sim`` of inl and step at tt with ``MOOLAT_TOL_SCALE=10`` (every
   tolerance a tenth), 2026-12-21 23:48 UTC, extracted array.
 - *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of
@@ -76,7 +77,7 @@ First round
      - tcltest: sizes 15, 0, 1, 66, 100000, 08, 016, " 016 ", 0x10, "", 1e1, 16.0, words, -16, +16
        rejected; the extraction rejects NaN, Inf, a wrong count, a falling and a flat ramp, and
        reports magnitudes (tests/linearity.test, ramps in tests/cases).
-     - tclsh tests/all.tcl: 92 passed, 0 failed.
+     - tclsh tests/all.tcl: 119 passed, 0 failed (27 of them the SFDR measurement's).
    * - R6
      - The range-ratio budget left out the gradient.
      - ratio bench with the gradient at the four corners, transistor decoder.
@@ -114,8 +115,8 @@ First round
      - One .dc sweep a range, each point from the last; inl and inl_mc print newton_per_code.
      - newton_per_code: inl 76.7-77.1 at tt and ss, 93.5 at ss_hot, 100.7 at ff; inl_mc 25.6-29.8
        in 49 samples and 437.5 in sample 44 (gmin stepping at every code). The budget of 80 is
-       missed: signoff/pending newton_per_code. The sign-off run took 20 min on 8 cores
-       (120 CPU-minutes).
+       missed: signoff/pending newton_per_code. The sign-off run took 25 minutes on 8 cores,
+       with the model, sfdr and flow benches.
 
 Second round
 ------------
@@ -144,8 +145,15 @@ Second round
        operating point from about 5000 Newton iterations to 115-180.
    * - R15
      - The routed decoder is neither the simulated nor the verified one.
-     - Owed by the decoder's flow.
-     - Not built (signoff/pending flow).
+     - flow/run.sh synthesises with synth/dac_decoder.tcl, fails unless gate2spice of that netlist
+       equals the committed spice/dac_decoder.spice, and gives it to ORFS through
+       SYNTH_NETLIST_FILES with every cell don't-touch, so the flow does not synthesise again. The
+       flow bench lists the cells the flow added, fails if a gate cell lost its name or type, and
+       runs tests/dac_decoder_tb.sv on the flow's final netlist.
+     - Sign-off run: the decoder bench passes on the RTL and the gate netlist (0 of 263,681
+       vectors each) and the flow bench on the final netlist (decoder_failures 0). The flow added
+       292 cells: 3 clkbuf_8 on LE, 30 taps and 259 fill; all 40 gate cells kept their names and
+       types (dlxbp_1 latches included).
    * - R16
      - The VBC replica carries less than 1 uA at low range.
      - The plan states 30 unit currents (>= 0.9 uA) and a time constant <= 0.3 us; settle_low at
@@ -156,7 +164,11 @@ Second round
      - The pin table states setup 5 ns before LE falls, hold 1 ns, LE high 5 ns;
        constraints/dac_decoder.sdc holds them. The flow must time them and fail on an untimed latch
        input.
-     - Not built until the flow is (signoff/pending d_le_timing).
+     - Sign-off run, flow bench (OpenSTA on the routed decoder with its extracted parasitics,
+       slow ss_100C_1v60 and fast ff_n40C_1v95 Liberty, 5 % derate): all 20 latches timed,
+       untimed_latch_inputs 0 (the bench exits non-zero on any); setup slack 4.51 ns, hold slack
+       0.49 ns, LE pulse slack 4.47 ns. A copy with one input's delays removed gave 1 untimed
+       input.
 
 Crossings
 ---------
@@ -250,6 +262,50 @@ Limits: compliance 0.5 LSB (high range), settling 2 and 6 us, ratio 3.94 to 4.06
 M1 misses vdsat + 100 mV by up to 14.4 mV (m1_margin_mv, ff_1v6_cold), as at ss; its full scale
 still moves at most 0.223 LSB over 0.35-1.2 V (sf_1v6_cold). The largest kicks are at ff_high_rc:
 vbn_kick_uv 103 uV, vbc_kick_mv 3.2 mV, glitch_fc -380 fC.
+
+The model
+---------
+
+The model bench runs, at each corner, a block run (the extracted array, the mirror, the bias and
+the switches, every group steered to its own source at 0.6 V and at 0.7 V, gradient applied), the
+model with the currents and conductances of that block run, and the whole DAC on transistors,
+256 codes of both ranges into the TIA load. Sign-off run: inl_error_lsb 0.00019 to 0.00033 LSB
+(limit 0.15); the model's own INL 0.081 to 0.108 LSB against the transistors' 0.081 to 0.108 LSB.
+The sfdr bench runs the block run of each of 50 mismatch samples at tt and the model on a
+full-scale sine of 41 cycles in 4096 updates at 100 kS/s: SFDR 60.5 to 67.5 dBc over both ranges,
+50 of 50 samples at 50 dBc or more. tests/spectrum.test checks the measurement: a spur at -60 dBc
+read within 0.5 dB, two spurs in either order, an ideal 8-bit sine inside the bounds of its
+quantisation, and a record of the wrong length, a cycle count out of range or a NaN rejected.
+
+Planted faults
+--------------
+
+Each is a patch under tests/faults that signoff applies to a copy; its first lines say that it is a
+deliberate test bug. Sign-off run: all four caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - patch
+     - slip
+     - caught by
+   * - mirror_unit_on_range_drain
+     - one of the mirror's eight fixed unit-equivalents wired to the range drain
+     - range_ratio (moolat)
+   * - thermometer_one_late
+     - the thermometer's step k turns on at msb > k
+     - decoder bench (moolat)
+   * - drain_on_neighbour_track
+     - one unit's drain drawn onto its neighbour's group track
+     - lvs (dac_array)
+   * - bias_mirror_ten_times
+     - 280 copies in dac_bias's PMOS mirror where it has 28, so the VBC diode carries ten times its
+       current
+     - iq (moolat): 39.0 uA at high range in a run at tt, limit 15 uA. The model's block run under
+       the same patch gave a full-scale output resistance of 1.5 MOhm at high range against
+       43 MOhm, and a full scale of 31.56 uA against 31.25 uA: the cascodes leave saturation and
+       the model takes that from the faulted block.
 
 Budgets revised
 ---------------

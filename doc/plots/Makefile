@@ -4,8 +4,8 @@ SPEC = $(RUN)/spec
 GDS = $(ROOT)/build/layout/dac_array.gds
 TABLES = $(or $(TMPDIR),/tmp)/moolat-plots
 PYTHON_EXE ?= python3
-# report.json holds no time of its own: the run's day is the day it was written
-DATE = $(shell date -u -r $(RUN)/report.json +%Y-%m-%d)
+# report.json holds no time of its own: the run is named by the time it was written
+DATE = $(shell date -u -r $(RUN)/report.json '+%Y-%m-%d, ended %H:%M UTC')
 GNUPLOT = gnuplot -e "spec='$(SPEC)'; tables='$(TABLES)'; run='$(DATE)'"
 
 PLOTS = transfer.png inl_dnl.png mismatch.png step.png compliance.png array.png sfdr.png

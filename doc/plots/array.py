@@ -31,7 +31,7 @@ with open(gds, "rb") as f:
     digest = hashlib.sha256(f.read()).hexdigest()
 with open(report) as f:
     inputs = json.load(f).get("inputs", {})
-run = datetime.datetime.fromtimestamp(os.path.getmtime(report), datetime.timezone.utc).strftime("%Y-%m-%d")
+run = datetime.datetime.fromtimestamp(os.path.getmtime(report), datetime.timezone.utc).strftime("%Y-%m-%d, ended %H:%M UTC")
 built = datetime.datetime.fromtimestamp(os.path.getmtime(gds), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
 if inputs.get("build/layout/dac_array.gds") == digest:
     caption = f"the layout of the sign-off run of {run}"

@@ -1,7 +1,7 @@
 # compliance.png, made here from compliance/{tt,ss,ss_hot,ff}_vdd_1.6/compliance_{high,low}.data and .log through tables.tcl
 set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output "compliance.png"
-set title sprintf("moolat full-scale current against V(OUT), code 255, 1.6 V (sign-off run of %s)", run)
+set title sprintf("moolat full-scale current against V(OUT), code 255, 1.6 V\nsign-off run of %s", run)
 set xlabel "V(OUT) (V)"
 set ylabel "change from V(OUT) = 0.6 V (LSB)"
 set xrange [0.35:1.2]

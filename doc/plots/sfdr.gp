@@ -2,7 +2,7 @@
 set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output "sfdr.png"
 set title sprintf("moolat output spectrum, 1000.98 Hz full-scale sine at 100 kS/s, model, tt, mismatch sample 1\nsign-off run of %s", run)
-set key bottom right
+set key top right opaque box
 set xlabel "frequency (kHz)"
 set ylabel "level (dBc)"
 set xrange [0:50]

@@ -1,7 +1,7 @@
 # step.png, made here from step/tt/step_{high,low}.data and step_dc.log through tables.tcl
 set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output "step.png"
-set multiplot layout 2,1 title sprintf("moolat step from code 127 to 128, tt, TIA load (sign-off run of %s)", run)
+set multiplot layout 2,1 title sprintf("moolat step from code 127 to 128, tt, TIA load\nsign-off run of %s", run)
 set grid
 set key bottom right
 set xrange [-0.1:2]

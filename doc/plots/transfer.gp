@@ -1,7 +1,7 @@
 # transfer.png, made here from inl/tt/inl_latin_{high,low}.data
 set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output "transfer.png"
-set title sprintf("moolat transfer, tt, 1.8 V, 27 C (sign-off run of %s)", run)
+set title sprintf("moolat transfer, tt, 1.8 V, 27 C\nsign-off run of %s", run)
 set xlabel "code"
 set ylabel "sunk current (uA)"
 set xrange [0:255]
