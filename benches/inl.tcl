@@ -14,13 +14,7 @@ bench::main {
                 "wrdata $dir/inl_${layout}_$range.data vload#branch xdut.vbn" "destroy all"
         }
     }
-    set deck "$dir/inl.sp"
-    bench::write $deck [join [list [bench::head "inl: whole DAC, 256 codes, both ranges" dc \
-            [bench::decoder_stand_in]] \
-        [bench::dut] [bench::tia_load] [bench::code_decoder] \
-        "vcode code 0 0" [bench::driven range $vdd] [bench::driven le $vdd] \
-        ".control" {*}$ctl ".endc" ".end"] \n]
-    set log [bench::ngspice $deck]
+    set log [bench::code_sweep inl "inl: whole DAC, 256 codes, both ranges" $vdd $ctl]
     set units [bench::check_readback $log $latin latin]
     bench::check_readback $log $seq seq
     set iterations [bench::iterations $log]

@@ -2,17 +2,11 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 bench::main {
     set dir [bench::env SIGNOFF_DIR]
-    set vdd [bench::vdd]
     set latin [bench::shifts latin]
-    set deck "$dir/inl_mc.sp"
-    bench::write $deck [join [list [bench::head "inl_mc: low range, 256 codes, one mismatch sample" dc \
-            [bench::decoder_stand_in]] \
-        [bench::dut] [bench::tia_load] [bench::code_decoder] \
-        "vcode code 0 0" [bench::driven range 0] [bench::driven le $vdd] \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save vload#branch" {*}[bench::gradient] "rusage totiter" \
-        "dc vcode 0 255 1" "rusage totiter" "wrdata $dir/inl_mc.data vload#branch" ".endc" ".end"] \n]
-    set log [bench::ngspice $deck]
+    set log [bench::code_sweep inl_mc "inl_mc: low range, 256 codes, one mismatch sample" 0 \
+        [list "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save vload#branch" \
+            {*}[bench::gradient] "rusage totiter" "dc vcode 0 255 1" "rusage totiter" \
+            "wrdata $dir/inl_mc.data vload#branch"]]
     set units [bench::check_readback $log $latin latin]
     set iterations [bench::iterations $log]
     if {[llength $iterations] != 2} { error "inl_mc: [llength $iterations] iteration counts in $log, not 2" }

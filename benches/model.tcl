@@ -27,13 +27,7 @@ bench::main {
     foreach range {high low} level [list $vdd 0] {
         lappend ctl "alter vrange dc = $level" "dc vcode 0 255 1" "wrdata $dir/transistors_$range.data vload#branch" "destroy all"
     }
-    set deck "$dir/transistors.sp"
-    bench::write $deck [join [list [bench::head "model: whole DAC, 256 codes, both ranges" dc \
-            [bench::decoder_stand_in]] \
-        [bench::dut] [bench::tia_load] [bench::code_decoder] \
-        "vcode code 0 0" [bench::driven range $vdd] [bench::driven le $vdd] \
-        ".control" {*}$ctl ".endc" ".end"] \n]
-    set log [bench::ngspice $deck]
+    set log [bench::code_sweep transistors "model: whole DAC, 256 codes, both ranges" $vdd $ctl]
     set units [bench::check_readback $log [bench::shifts latin] latin]
 
     set error 0.0

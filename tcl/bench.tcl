@@ -436,6 +436,17 @@ proc bench::decoder_deck {name kind code range lines control {decoder transistor
     return $log
 }
 
+# a deck of the whole DAC for the code sweeps: the decoder's stand-in, the codes from vcode, RANGE
+# at level to start with
+proc bench::code_sweep {name title level control} {
+    set deck "[bench::env SIGNOFF_DIR]/$name.sp"
+    bench::write $deck [join [list [bench::head $title dc [bench::decoder_stand_in]] \
+        [bench::dut] [bench::tia_load] [bench::code_decoder] \
+        "vcode code 0 0" [bench::driven range $level] [bench::driven le [bench::vdd]] \
+        ".control" {*}$control ".endc" ".end"] \n]
+    return [bench::ngspice $deck]
+}
+
 proc bench::decoder_op {name code range control} {
     return [bench::decoder_deck $name dc $code $range [list [bench::tia_load]] [list op {*}$control]]
 }
