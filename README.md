@@ -116,6 +116,16 @@ newton_per_code misses its budget of 80 at ss_hot and ff and in one mismatch sam
 (signoff/pending). The per-corner values are in build/signoff/moolat/spec/table.md and values.csv
 after a run.
 
+## Release
+
+`signoff run --release` ran on both configurations on 2026-12-22: signoff/dac_array.toml from
+02:37 UTC, SIGNOFF PASS; signoff/moolat.toml from 02:38 to 03:02 UTC, SIGNOFF PASS, with every
+value of spec/values.csv equal to the sign-off run's. Both ran on commit 2d64f81; the inl, inl_mc
+and model benches may have read the scripts of commit 169b47f, which writes their decks byte for
+byte as before (checked on the inl and inl_mc decks). signoff/pending holds no row of the
+specification; it keeps one row of the project's own, newton_per_code, a run-time budget of the
+architecture that three attempts did not meet.
+
 ## Commands
 
 On a fresh machine with the kit under $PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME,
