@@ -148,7 +148,7 @@ CI (.ci/run) installs what it uses and runs `make test`, and prints its wall tim
 CI's wall time on 8 cores: 1591 s (27 min), `bash .ci/run` with CI=true and an empty HOME on a
 fresh clone of commit 51a847a, run on 2026-12-22 from 03:02 UTC; it ended SIGNOFF PASS for
 dac_array and for moolat, with every value of spec/values.csv and every bench's printout equal to
-the release run's. On 2 cores expect about four times as long.
+the release run's, folder paths apart. On 2 cores expect about four times as long.
 
 ## Layout of the repository
 
