@@ -1,32 +1,11 @@
-source [file join [file dirname [file normalize [info script]]] .. .. tcl linearity.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. tcl bench.tcl]
 
 if {[llength $argv] != 2} { puts stderr "usage: tclsh tables.tcl SPEC_FOLDER TABLE_FOLDER"; exit 2 }
 lassign $argv spec tables
 file mkdir $tables
 
-# columns of a wrdata file by the names in its header
-proc columns {path} {
-    set f [open $path]
-    set lines [split [string trim [read $f]] \n]
-    close $f
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set cols [dict create]
-    foreach name $names { dict set cols $name {} }
-    foreach line [lrange $lines 1 end] {
-        foreach name $names v [regexp -all -inline {\S+} $line] { dict lappend cols $name $v }
-    }
-    return $cols
-}
-
-proc sunk {path {branch vload#branch}} { lmap v [dict get [columns $path] $branch] {expr {-$v}} }
-
-proc echoed {path name} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    if {![regexp -line "^figure $name (\\S+)" $text -> v]} { error "tables: no $name in $path" }
-    return $v
-}
+# the current a data file's source delivers, which the DAC sinks
+proc sunk {path {branch vload#branch}} { bench::sunk [dict get [bench::read_data $path] $branch] }
 
 proc table {path header rows} {
     set f [open $path w]
@@ -63,17 +42,18 @@ for {set s 1} {$s <= 50} {incr s} {
 foreach what {inl dnl} list [list $inls $dnls] {
     set rows {}
     for {set k 0} {$k < 256} {incr k} { lappend rows [concat $k [lmap c $list {lindex $c $k}]] }
-    set header [concat code [lmap s [lsearch -all [lrepeat 50 x] x] {format sample_%d [incr s]}]]
+    set header code
+    for {set s 1} {$s <= 50} {incr s} { lappend header sample_$s }
     table [file join $tables mismatch_$what.dat] $header $rows
 }
 
 # step: error against the settled point at code 128 in its own LSB (a 128th of it), as the bench takes it
 foreach range {high low} {
     set dir [file join $spec step tt]
-    set final [echoed [file join $dir step_dc.log] i_$range]
+    set final [lindex [bench::echoed [file join $dir step_dc.log] i_$range] 0]
     set lsb [expr {$final / 128.0}]
     set rows {}
-    foreach t [dict get [columns [file join $dir step_$range.data]] time] i [sunk [file join $dir step_$range.data]] {
+    foreach t [dict get [bench::read_data [file join $dir step_$range.data]] time] i [sunk [file join $dir step_$range.data]] {
         lappend rows [list [expr {1e6 * ($t - 200.5e-9)}] [expr {1e6 * $i}] [expr {($i - $final) / $lsb}]]
     }
     table [file join $tables step_$range.dat] "time_us current_ua error_lsb" $rows
@@ -83,10 +63,10 @@ foreach range {high low} {
 foreach corner {tt ss ss_hot ff} {
     foreach range {high low} {
         set dir [file join $spec compliance ${corner}_vdd_1.6]
-        set fs [echoed [file join $dir compliance_$range.log] fs06]
+        set fs [lindex [bench::echoed [file join $dir compliance_$range.log] fs06] 0]
         set rows {}
         set path [file join $dir compliance_$range.data]
-        foreach v [dict get [columns $path] v-sweep] i [sunk $path vout#branch] {
+        foreach v [dict get [bench::read_data $path] v-sweep] i [sunk $path vout#branch] {
             lappend rows [list $v [expr {1e6 * $i}] [expr {255.0 * ($i - $fs) / $fs}]]
         }
         table [file join $tables compliance_${corner}_$range.dat] "vout_v current_ua shift_lsb" $rows
