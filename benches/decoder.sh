@@ -29,27 +29,12 @@ yosys -q -l "$out/yosys.log" -c synth/dac_decoder.tcl >/dev/null 2>&1 \
 tclsh synth/gate2spice.tcl "$out/dac_decoder.v" "$kit/spice/sky130_fd_sc_hd.spice" \
     "$out/dac_decoder.spice" || die "gate2spice failed"
 
-# sets count to the bench's disagreeing vectors
-run() {
-    local name=$1; shift
-    iverilog -g2012 -o "$out/$name.vvp" "$@" >"$out/$name.compile.log" 2>&1 \
-        || { cat "$out/$name.compile.log" >&2; die "iverilog failed on the $name bench"; }
-    vvp -n "$out/$name.vvp" >"$out/$name.sim.log" 2>&1 \
-        || { tail -20 "$out/$name.sim.log" >&2; die "vvp failed on the $name bench"; }
-    grep '^disagree' "$out/$name.sim.log" | sed "s/^/$name: /" || true
-    local line
-    line=$(grep -E '^dac_decoder_tb: [0-9]+ disagreeing vectors of [0-9]+$' "$out/$name.sim.log") \
-        || die "the $name bench did not finish (see $out/$name.sim.log)"
-    set -- $line
-    [ "$6" -gt 0 ] || die "the $name bench ran no vectors"
-    echo "$name: $2 disagreeing vectors of $6"
-    count=$2
-}
+source benches/decoder_tb.sh
 
 count=
-run rtl tests/dac_decoder_tb.sv rtl/dac_decoder.sv
+decoder_tb "$out" rtl tests/dac_decoder_tb.sv rtl/dac_decoder.sv
 n_rtl=$count
-run gate -DFUNCTIONAL -DUNIT_DELAY=#1 tests/dac_decoder_tb.sv "$out/dac_decoder.v" \
+decoder_tb "$out" gate -DFUNCTIONAL -DUNIT_DELAY=#1 tests/dac_decoder_tb.sv "$out/dac_decoder.v" \
     "$kit/verilog/primitives.v" "$kit/verilog/sky130_fd_sc_hd.v"
 n_gate=$count
 

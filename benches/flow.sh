@@ -111,16 +111,10 @@ echo "cells_added = $(wc -l <"$work/cells_added.txt")"
 # the decoder's bench on the flow's final netlist, kit models with unit delays
 sim=$work/sim
 rm -rf "$sim"; mkdir -p "$sim"
-iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$sim/final.vvp" tests/dac_decoder_tb.sv \
-    "$results/6_final.v" "$models/primitives.v" "$models/sky130_fd_sc_hd.v" >"$sim/compile.log" 2>&1 \
-    || die "iverilog failed on the final netlist, see $sim/compile.log"
-vvp -n "$sim/final.vvp" >"$sim/sim.log" 2>&1 || die "vvp failed, see $sim/sim.log"
-grep '^disagree' "$sim/sim.log" || true
-line=$(grep -E '^dac_decoder_tb: [0-9]+ disagreeing vectors of [0-9]+$' "$sim/sim.log") \
-    || die "the decoder bench did not finish, see $sim/sim.log"
-set -- $line
-[ "$6" -gt 0 ] || die "the decoder bench ran no vectors"
-echo "decoder_failures = $2"
+source benches/decoder_tb.sh
+decoder_tb "$sim" final -DFUNCTIONAL -DUNIT_DELAY=#1 tests/dac_decoder_tb.sv "$results/6_final.v" \
+    "$models/primitives.v" "$models/sky130_fd_sc_hd.v"
+echo "decoder_failures = $count"
 
 [ "$untimed" -eq 0 ] || { echo "flow bench: $untimed latch inputs untimed" >&2; exit 1; }
-[ "$2" -eq 0 ] || { echo "flow bench: the final netlist fails the decoder bench" >&2; exit 1; }
+[ "$count" -eq 0 ] || { echo "flow bench: the final netlist fails the decoder bench" >&2; exit 1; }
