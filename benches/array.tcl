@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 set bench::array xarr
 
 # the sunk current of the 19 switched groups and BT, each into its own 0.6 V source
-set groups {t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 b3 b2 b1 b0 bt}
+set groups [dict keys $bench::weights]
 
 # code c: the first c >> 4 thermometer groups, then B3..B0 by the low bits
 proc transfer {current} {
