@@ -17,9 +17,9 @@ Runs named here:
   tolerance a tenth), 2026-12-21 23:48 UTC, extracted array.
 - *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of
   2026-12-21 23:48 UTC.
-- *The CI run*: ``bash .ci/run`` on a fresh clone of commit 51a847a, 2026-12-22 from 03:02 UTC:
+- *The CI run*: ``bash .ci/run`` on a fresh clone of commit dcb6c85, 2026-12-22 from 03:35 UTC:
   both sign-off runs again, SIGNOFF PASS, with every value of the specification's table equal to
-  the sign-off run's; 1591 s on 8 cores.
+  the sign-off run's; 1671 s on 8 cores.
 - *The crossing run*: ``make crossings`` of 2026-12-22, 00:33 UTC (section "Crossings").
 
 First round

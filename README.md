@@ -145,10 +145,11 @@ runs `signoff run signoff/dac_array.toml` (the drawn array alone: drc, lvs, pex 
 SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending.
 
 CI (.ci/run) installs what it uses and runs `make test`, and prints its wall time at the end.
-CI's wall time on 8 cores: 1591 s (27 min), `bash .ci/run` with CI=true and an empty HOME on a
-fresh clone of commit 51a847a, run on 2026-12-22 from 03:02 UTC; it ended SIGNOFF PASS for
-dac_array and for moolat, with every value of spec/values.csv and every bench's printout equal to
-the release run's, folder paths apart. On 2 cores expect about four times as long.
+CI's wall time on 8 cores: 1671 s (28 min), `bash .ci/run` with CI=true and an empty HOME on a
+fresh clone of commit dcb6c85, run on 2026-12-22 from 03:35 UTC; it ended SIGNOFF PASS for
+dac_array and for moolat, with every value of spec/values.csv equal to the release run's, and every
+bench's printout too, folder paths and the flow bench's new line naming the final netlist's vectors
+apart. On 2 cores expect about four times as long.
 
 ## Layout of the repository
 
