@@ -7,9 +7,11 @@ test: tcltest decoder-bench signoff pending
 tcltest:
 	tclsh tests/all.tcl
 
+# every configuration in signoff/; the files they include are not configurations
+CONFIGS = $(filter-out %.limits.toml %.view.toml %.benches.toml,$(wildcard signoff/*.toml))
+
 signoff: layout model
-	$(SIGNOFF) run signoff/dac_array.toml
-	$(SIGNOFF) run signoff/moolat.toml
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
@@ -21,7 +23,12 @@ typical: layout model
 
 # not in CI: once, and after a change that moves a corner
 crossings: layout model
-	$(SIGNOFF) sim signoff/crossings.toml ratio compliance step array --corner $(CROSSINGS)
+	$(SIGNOFF) sim crossings/moolat.toml ratio compliance step fullscale --corner $(CROSSINGS)
+	$(SIGNOFF) sim crossings/dac_array.toml array --corner $(CROSSINGS)
+	$(SIGNOFF) sim crossings/dac_switches.toml switches --corner $(CROSSINGS)
+	$(SIGNOFF) sim crossings/dac_mirror.toml mirror --corner $(CROSSINGS)
+	$(SIGNOFF) sim crossings/dac_bias.toml bias --corner $(CROSSINGS)
+	$(SIGNOFF) sim crossings/dac_dumpdrive.toml dumpdrive --corner $(CROSSINGS)
 
 model: build/model/moolat.osdi
 build/model/moolat.osdi: model/moolat.va
@@ -32,14 +39,15 @@ array: spice/dac_array.spice
 spice/dac_array.spice: tcl/placement.tcl
 	tclsh tcl/placement.tcl write $@
 
-# Magic goes on after an error in its script, so the GDS is removed first and must be there after.
-layout: build/layout/dac_array.gds
-build/layout/dac_array.gds: layout/dac_array.tcl tcl/placement.tcl
+# Magic goes on after an error in its script, so each GDS is removed first and must be there after.
+LAYOUTS = dac_array dac_switches dac_dumpdrive dac_mirror dac_bias
+layout: $(LAYOUTS:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/dac_unit.tcl tcl/placement.tcl
 	rm -f $@
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dac_array.tcl \
-		</dev/null >build/layout/magic.log 2>&1
-	test -s $@ || (tail -3 build/layout/magic.log; false)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl \
+		</dev/null >build/layout/$*.log 2>&1
+	test -s $@ || (tail -3 build/layout/$*.log; false)
 
 DECODER_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -1,62 +1,11 @@
 source tcl/placement.tcl
+source layout/dac_unit.tcl
 
-# lengths in um; a unit's origin is the centre of its source M1
 set n 16
 set pitch_x 7.2
 set pitch_y 25.7
-set track_y0 10.4
-set track_step 0.5
-set track_w 0.28
 set riser_step 0.7
 set riser_w 0.4
-set stub_top [expr {$track_y0 + 15 * $track_step + $track_w + 0.12}]
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc via {kind x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    sky130::${kind}_draw
-}
-
-# substrate tap under a metal-1 line along its length
-proc tap {x0 y0 x1 y1} {
-    set c [expr {(min($x1 - $x0, $y1 - $y0) - 0.17) / 2}]
-    set l [expr {(min($x1 - $x0, $y1 - $y0) - 0.33) / 2}]
-    rect metal1 $x0 $y0 $x1 $y1
-    rect psd [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
-    rect li [expr {$x0 + $l}] [expr {$y0 + $l}] [expr {$x1 - $l}] [expr {$y1 - $l}]
-    rect psc [expr {$x0 + $c}] [expr {$y0 + $c}] [expr {$x1 - $c}] [expr {$y1 - $c}]
-    rect mcon [expr {$x0 + $c}] [expr {$y0 + $c}] [expr {$x1 - $c}] [expr {$y1 - $c}]
-}
-
-proc device {cell w l contacts} {
-    load $cell -silent
-    box values 0 0 0 0
-    set p [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] [list w $w l $l guard 0] $contacts]
-    sky130::sky130_fd_pr__nfet_01v8_draw $p
-}
-
-proc place {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-# the unit: the gate contacts face away from node N
-device dac_unit_source 12 6 {topc 0}
-device dac_unit_cascode 2 3 {botc 0}
-load dac_unit -silent
-place dac_unit_source source 0 0
-place dac_unit_cascode cascode -1.5 7.9
-rect metal1 -3.26 6.1 -3.03 6.8
-label N c metal1
-# source jog clears the gate contact by 0.16
-rect metal1 3.14 -6.9 3.5 -5.2
-# drain stub crosses the whole track channel
-rect metal1 0.14 8.5 0.44 $stub_top
 
 load dac_array -silent
 set sites [expr {$n + 2}]
@@ -75,6 +24,7 @@ set top [expr {$sites * $pitch_y - 6.2}]
 set highest [expr {$n * $pitch_y + $track_y0 + 15 * $track_step + $track_w}]
 
 set nets [lrange [placement::ports $n] 0 19]
+set stacks {}
 proc riser {side i} {
     global riser_left riser_right riser_step riser_w
     if {$side eq "left"} {
@@ -95,12 +45,8 @@ for {set row 0} {$row < $sites} {incr row} {
         rect metal2 $x0 [expr {$y - 6.5}] [expr {$x1 + 1.0}] [expr {$y - 5.8}]
         lassign $vbc_straps x0 x1
         rect metal2 $x0 [expr {$y + 8.7}] [expr {$x1 + 1.0}] [expr {$y + 9.4}]
-        foreach x $vbn_straps {
-            via via2 [expr {$x + 0.15}] [expr {$y - 6.4}] [expr {$x + 0.85}] [expr {$y - 5.9}]
-        }
-        foreach x $vbc_straps {
-            via via2 [expr {$x + 0.15}] [expr {$y + 8.8}] [expr {$x + 0.85}] [expr {$y + 9.3}]
-        }
+        foreach x $vbn_straps { lappend stacks $x [expr {$y - 6.4}] }
+        foreach x $vbc_straps { lappend stacks $x [expr {$y + 8.8}] }
         # VSS shields on both sides of the channel, the upper one over the next row's tap
         set y0 [expr {$y + $track_y0 - 0.7}]
         rect metal2 [expr {$ring_left - 1.0}] $y0 [expr {$ring_right + 1.0}] [expr {$y0 + 0.4}]
@@ -159,13 +105,26 @@ for {set row 0} {$row < $sites} {incr row} {
     }
 }
 
-# straps, shields and risers, from the bottom edge
+# VBN and VBC straps on metal 4 over a metal-3 VSS plate, which shields them from the group tracks
+# crossing below: on metal 3 the crossings gave 45 fF from VBN to the group nets, whose charge at a
+# full-scale step decays with VBN's time constant of about 4 us
+set plate_top [expr {$n * $pitch_y + $pitch_y - 6.8}]
+foreach x $shields plate [list [list [lindex $shields 0] [expr {$left + 2.5}]] \
+        [list [expr {$right - 2.5}] [expr {[lindex $shields 1] + 0.4}]]] {
+    lassign $plate x0 x1
+    rect metal3 $x0 [expr {$pitch_y + $track_y0 - 0.7}] $x1 $plate_top
+}
+foreach {x y} $stacks {
+    box values [expr {$x - 0.3}]um [expr {$y - 0.5}]um [expr {$x + 1.3}]um [expr {$y + 1.0}]um
+    erase metal3
+    via via2 [expr {$x + 0.15}] $y [expr {$x + 0.85}] [expr {$y + 0.5}]
+    via via3 [expr {$x + 0.15}] [expr {$y - 0.05}] [expr {$x + 0.85}] [expr {$y + 0.55}]
+}
 foreach x [concat $vbn_straps $vbc_straps] {
-    rect metal3 $x $bottom [expr {$x + 1.0}] [expr {$n * $pitch_y + 9.4}]
+    rect metal4 $x $bottom [expr {$x + 1.0}] [expr {$n * $pitch_y + 9.4}]
 }
-foreach x $shields {
-    rect metal3 $x [expr {$pitch_y + $track_y0 - 0.7}] [expr {$x + 0.4}] [expr {$n * $pitch_y + $pitch_y - 6.8}]
-}
+
+# risers, from the bottom edge
 for {set i 0} {$i < 20} {incr i} {
     foreach side {left right} {
         lassign [riser $side $i] x0 x1
@@ -187,7 +146,7 @@ foreach net $nets {
 }
 foreach net {VBN VBC} x [list [lindex $vbn_straps 0] [lindex $vbc_straps 0]] {
     box values ${x}um ${bottom}um [expr {$x + 1.0}]um [expr {$bottom + 0.4}]um
-    label $net c metal3
+    label $net c metal4
 }
 box values [expr {$ring_left - 1.0}]um ${bottom}um ${ring_left}um [expr {$bottom + 1.0}]um
 label VSS c metal1

@@ -48,4 +48,33 @@ xm_28 RX VBN VBC VSS dac_unit
 xm_29 RX VBN VBC VSS dac_unit
 xm_30 RX VBN VBC VSS dac_unit
 xm_31 RX VBN VBC VSS dac_unit
+* dummy row around the 32, every pin on VSS
+xd_00_00 VSS VSS VSS VSS dac_unit
+xd_00_01 VSS VSS VSS VSS dac_unit
+xd_00_02 VSS VSS VSS VSS dac_unit
+xd_00_03 VSS VSS VSS VSS dac_unit
+xd_00_04 VSS VSS VSS VSS dac_unit
+xd_00_05 VSS VSS VSS VSS dac_unit
+xd_00_06 VSS VSS VSS VSS dac_unit
+xd_00_07 VSS VSS VSS VSS dac_unit
+xd_00_08 VSS VSS VSS VSS dac_unit
+xd_00_09 VSS VSS VSS VSS dac_unit
+xd_01_00 VSS VSS VSS VSS dac_unit
+xd_01_09 VSS VSS VSS VSS dac_unit
+xd_02_00 VSS VSS VSS VSS dac_unit
+xd_02_09 VSS VSS VSS VSS dac_unit
+xd_03_00 VSS VSS VSS VSS dac_unit
+xd_03_09 VSS VSS VSS VSS dac_unit
+xd_04_00 VSS VSS VSS VSS dac_unit
+xd_04_09 VSS VSS VSS VSS dac_unit
+xd_05_00 VSS VSS VSS VSS dac_unit
+xd_05_01 VSS VSS VSS VSS dac_unit
+xd_05_02 VSS VSS VSS VSS dac_unit
+xd_05_03 VSS VSS VSS VSS dac_unit
+xd_05_04 VSS VSS VSS VSS dac_unit
+xd_05_05 VSS VSS VSS VSS dac_unit
+xd_05_06 VSS VSS VSS VSS dac_unit
+xd_05_07 VSS VSS VSS VSS dac_unit
+xd_05_08 VSS VSS VSS VSS dac_unit
+xd_05_09 VSS VSS VSS VSS dac_unit
 .ends

@@ -75,6 +75,26 @@ proc bench::code_decoder {} {
     return [join $lines \n]
 }
 
+# D7..D0 and LE through drivers for a series of updates: the first code, then pairs of the time
+# in ns at which LE rises and the code it lets through. D moves 100 ns and LE falls 150 ns before.
+proc bench::updates {code args} {
+    set vdd [bench::vdd]
+    set le [list 0 $vdd]
+    set bits [lmap b {0 1 2 3 4 5 6 7} {list 0 [expr {($code >> $b) & 1 ? $vdd : 0}]}]
+    foreach {t next} $args {
+        lappend le [expr {$t - 150}]n $vdd [expr {$t - 149}]n 0 ${t}n 0 [expr {$t + 1}]n $vdd
+        for {set b 0} {$b < 8} {incr b} {
+            set a [expr {($code >> $b) & 1 ? $vdd : 0}]
+            set z [expr {($next >> $b) & 1 ? $vdd : 0}]
+            lset bits $b [concat [lindex $bits $b] [expr {$t - 100}]n $a [expr {$t - 99}]n $z]
+        }
+        set code $next
+    }
+    set lines [lmap b {0 1 2 3 4 5 6 7} {bench::driven d$b "pwl([lindex $bits $b])"}]
+    lappend lines [bench::driven le "pwl($le)"]
+    return [join $lines \n]
+}
+
 proc bench::code_sources {code} {
     set lines {}
     for {set b 0} {$b < 8} {incr b} {
@@ -243,6 +263,32 @@ proc bench::add_unit {var n rr cc role path} {
     dict set found [list $r $c] $role $path
 }
 
+# a SPICE value in plain or engineering form (4.5e-15, 4.5f)
+proc bench::value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([fpnum]?)$} [string tolower $text] -> number suffix]} {
+        error "bench: '$text' is no SPICE value"
+    }
+    return [expr {$number * ($suffix eq "" ? 1.0 : [dict get $scale $suffix])}]
+}
+
+# capacitance from net to the nets given, summed over the capacitors of one subcircuit
+proc bench::coupling {text cell net nets} {
+    set lines [bench::subckt_lines $text $cell]
+    set found 0
+    set sum 0.0
+    foreach w $lines {
+        if {![string match c* [lindex $w 0]]} continue
+        incr found
+        lassign $w - a b value
+        if {($a eq $net && $b in $nets) || ($b eq $net && $a in $nets)} {
+            set sum [expr {$sum + [bench::value $value]}]
+        }
+    }
+    if {!$found} { error "bench: $cell holds no capacitor: not an extracted netlist" }
+    return $sum
+}
+
 proc bench::units {} {
     variable units_found
     variable n
@@ -408,6 +454,24 @@ proc bench::echoed {log args} {
     return $out
 }
 
+# time from start until the current last enters final +- band before stop, with the crossing
+# interpolated between samples; the whole window when it never does
+proc bench::settle {time current start stop final band} {
+    set last ""
+    set k 0
+    foreach t $time i $current {
+        if {$t >= $stop} break
+        if {$t >= $start && abs($i - $final) > $band} { set last $k }
+        incr k
+    }
+    if {$last eq ""} { return 0.0 }
+    lassign [lrange $time $last $last+1] ta tb
+    lassign [lrange $current $last $last+1] ia ib
+    if {$last + 1 >= $k} { return [expr {$ta - $start}] }
+    set edge [expr {$final + ($ia > $final ? $band : -$band)}]
+    return [expr {$ta + ($edge - $ia) / ($ib - $ia) * ($tb - $ta) - $start}]
+}
+
 proc bench::sunk {branch} {
     return [lmap v $branch {expr {-$v}}]
 }
@@ -447,6 +511,38 @@ proc bench::code_sweep {name title level control} {
     return [bench::ngspice $deck]
 }
 
+# the settled point at a code, each range, with the decoder's stand-in (at a tenth of the tolerances
+# the transistor decoder's operating point fell back to a transient one): figures i_RANGE, vbn_RANGE
+# and vbc_RANGE
+proc bench::settled {name code} {
+    set ctl {}
+    foreach range {high low} level [list [bench::vdd] 0] {
+        lappend ctl "alter vrange dc = $level" "op" "let i = -vload#branch" "let a = v(xdut.vbn)" \
+            "let c = v(xdut.vbc)" "echo figure i_$range \$&i" "echo figure vbn_$range \$&a" \
+            "echo figure vbc_$range \$&c"
+    }
+    return [bench::decoder_deck $name dc $code 1 [list [bench::tia_load]] $ctl stand-in]
+}
+
+# a transient of the whole DAC into the TIA load through LE updates (bench::updates: the first code,
+# then time in ns and code pairs), each range from its own operating point; the saved nodes' columns
+# (time, vload#branch and nodes), the gradient read back
+proc bench::update_run {name title range updates stop tmax nodes} {
+    set dir [bench::env SIGNOFF_DIR]
+    set level [expr {$range eq "high" ? 1 : 0}]
+    set deck "$dir/$name.sp"
+    bench::write $deck [join [list [bench::head "$title, $range range" tran] \
+        [bench::dut] [bench::tia_load] [bench::updates {*}$updates] [bench::driven range [expr {$level * [bench::vdd]}]] \
+        [bench::decoder_nodeset [lindex $updates 0] $level] \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
+        "save vload#branch $nodes" "tran 1n $stop 0 $tmax" "wrdata $dir/$name.data vload#branch $nodes" \
+        ".endc" ".end"] \n]
+    bench::check_readback [bench::ngspice $deck] [bench::shifts latin] latin
+    set cols [bench::read_data $dir/$name.data]
+    if {[lindex [dict get $cols time] end] < 0.99 * $stop} { error "bench: the transient of $name stopped early" }
+    return $cols
+}
+
 proc bench::decoder_op {name code range control} {
     return [bench::decoder_deck $name dc $code $range [list [bench::tia_load]] [list op {*}$control]]
 }
@@ -467,7 +563,7 @@ proc bench::block_run {name} {
     set lines [list [bench::head "$name: mirror, bias, array and switches, each group on its own source" dc] \
         "vdd vdd 0 $vdd" "vdump dump 0 $vdd" "vrefs vrefs 0 $vdd" "iref vrefs iref 1u" \
         "vrng rng 0 $vdd" "vrng_n rng_n 0 0" \
-        "xmir iref vbn vbc rng rng_n vdd 0 dac_mirror" "xbias vbn vbc vdd 0 dac_bias" \
+        "xmir iref vbn vbc rng rng_n vdd 0 dac_mirror" "xbias vbn vbc vdg vdd 0 dac_bias" \
         "xarr [join $groups] vbn vbc 0 dac_array"]
     dict for {g units} $weights {
         set gates [expr {$g eq "bt" ? "0 vdd" : "vdd 0"}]

@@ -52,4 +52,53 @@ test decoder-levels-latch {a latch's storage nodes follow its output} -body {
     list [dict get $l sw7] [dict get $l x47.a_560_47#] [dict get $l x47.a_716_21#]
 } -result {1 1 0}
 
+proc coupled {lines} {
+    return ".subckt dac_array T1 T2 B0 VBN VBC VSS\n[join $lines \n]\n.ends"
+}
+
+test coupling-sum {VBN to the group nets, either node order, plain and suffixed values} -body {
+    set text [coupled {"C0 VBN T1 2e-15" "Cw1 T2 VBN 1.5f" "C2 VBN VBC 9e-14" "C3 B0 VSS 4e-15"}]
+    format %.3g [expr {1e15 * [bench::coupling $text dac_array vbn {t1 t2 b0}]}]
+} -result 3.5
+
+test coupling-one-group {a net outside the list adds nothing} -body {
+    set text [coupled {"C0 VBN T1 2e-15" "Cw1 T2 VBN 1.5f"}]
+    format %.3g [expr {1e15 * [bench::coupling $text dac_array vbn {t2}]}]
+} -result 1.5
+
+test coupling-garbled {a garbled value is rejected} -body {
+    set text [coupled {"C0 VBN T1 2e-15" "Cw1 T2 VBN 1.5ff"}]
+    catch {bench::coupling $text dac_array vbn {t1 t2}} m
+    set m
+} -result {bench: '1.5ff' is no SPICE value}
+
+test coupling-schematic {the schematic, with no capacitor, is rejected} -body {
+    catch {bench::coupling [netlist spice/dac_array.spice] dac_array vbn {t1 t2}} m
+    set m
+} -result {bench: dac_array holds no capacitor: not an extracted netlist}
+
+test settle-falling {a ramp from 1 to 0 sampled at 0.5: enters 0 +- 0.25 at 0.75, interpolated} -body {
+    bench::settle {0 0.5 1.0 1.5} {1.0 0.5 0.0 0.0} 0 2 0.0 0.25
+} -result 0.75
+
+test settle-rising {the same ramp from below, against a final value of 2} -body {
+    bench::settle {0 0.5 1.0 1.5} {1.0 1.5 2.0 2.0} 0 2 2.0 0.25
+} -result 0.75
+
+test settle-start {time counts from start, and samples before it are ignored} -body {
+    bench::settle {0 1 1.5 2.0 2.5} {5.0 1.0 0.5 0.0 0.0} 1 3 0.0 0.25
+} -result 0.75
+
+test settle-stop {a sample at or after stop is outside the window: never settled, the last sample} -body {
+    bench::settle {0 0.5 1.0 1.5} {1.0 0.9 0.8 0.0} 0 1.5 0.0 0.25
+} -result 1.0
+
+test settle-inside {already within the band from start} -body {
+    bench::settle {0 0.5 1.0} {0.1 -0.1 0.0} 0 2 0.0 0.25
+} -result 0.0
+
+test settle-band {half the band takes longer: 0.875} -body {
+    bench::settle {0 0.5 1.0 1.5} {1.0 0.5 0.0 0.0} 0 2 0.0 0.125
+} -result 0.875
+
 cleanupTests

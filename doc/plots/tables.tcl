@@ -72,3 +72,24 @@ foreach corner {tt ss ss_hot ff} {
         table [file join $tables compliance_${corner}_$range.dat] "vout_v current_ua shift_lsb" $rows
     }
 }
+
+# full-scale steps: error against full scale, then against zero, in LSB (a 255th of full scale)
+foreach corner {tt ff} {
+    foreach range {high low} {
+        set dir [file join $spec fullscale $corner]
+        set final [lindex [bench::echoed [file join $dir fullscale_dc.log] i_$range] 0]
+        set lsb [expr {$final / 255.0}]
+        set path [file join $dir fullscale_$range.data]
+        set current [sunk $path]
+        set zero [lindex $current 0]
+        set rows {}
+        set fall ""
+        foreach t [dict get [bench::read_data $path] time] i $current {
+            if {$t < 200.5e-9} continue
+            if {$fall eq "" && $t > 1e-6 && $i < 0.5 * $final} { set fall 1 }
+            set target [expr {$fall eq "" ? $final : $zero}]
+            lappend rows [list [expr {1e6 * ($t - 200.5e-9)}] [expr {1e6 * $i}] [expr {($i - $target) / $lsb}]]
+        }
+        table [file join $tables fullscale_${corner}_$range.dat] "time_us current_ua error_lsb" $rows
+    }
+}

@@ -7,11 +7,10 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-if len(sys.argv) != 4:
-    sys.exit("usage: $PYTHON_EXE array.py GDS REPORT_JSON TABLE_FOLDER")
-gds, report, tables = sys.argv[1:4]
+if len(sys.argv) != 5:
+    sys.exit("usage: $PYTHON_EXE layout.py GDS REPORT_JSON TABLE_FOLDER NAME")
+gds, report, tables, name = sys.argv[1:5]
 os.makedirs(tables, exist_ok=True)
-height = 800
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
@@ -23,8 +22,9 @@ view.max_hier()
 for key, value in (("background-color", "#ffffff"), ("grid-visible", "false"), ("text-visible", "false")):
     view.set_config(key, value)
 box = view.active_cellview().cell.dbbox()
-width = round(height * box.width() / box.height())
-view.save_image_with_options(os.path.join(tables, "array.png"), width, height, 0, 0, 0, box, False)
+scale = min(800 / box.height(), 1600 / box.width())
+width, height = round(scale * box.width()), round(scale * box.height())
+view.save_image_with_options(os.path.join(tables, name + ".png"), width, height, 0, 0, 0, box, False)
 
 # the run is named only when this gds is the one it read
 with open(gds, "rb") as f:
@@ -33,11 +33,11 @@ with open(report) as f:
     inputs = json.load(f).get("inputs", {})
 run = datetime.datetime.fromtimestamp(os.path.getmtime(report), datetime.timezone.utc).strftime("%Y-%m-%d, ended %H:%M UTC")
 built = datetime.datetime.fromtimestamp(os.path.getmtime(gds), datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-if inputs.get("build/layout/dac_array.gds") == digest:
+if inputs.get(os.path.relpath(gds, os.path.join(os.path.dirname(report), "..", "..", ".."))) == digest:
     caption = f"the layout of the sign-off run of {run}"
 else:
     caption = f"make layout of {built} UTC; the sign-off run of {run} read another build"
-with open(os.path.join(tables, "array.dims"), "w") as f:
+with open(os.path.join(tables, name + ".dims"), "w") as f:
     f.write(f"left = {box.left}; bottom = {box.bottom}; step = {box.height() / height}\n")
     f.write(f"across = {box.width()}; up = {box.height()}\n")
     f.write(f'caption = "{caption}"\n')

@@ -1,0 +1,53 @@
+source [file join [file dirname [info script]] .. tcl bench.tcl]
+
+# code 0 to 255 as LE rises at 200 ns (t0, mid-edge), back to 0 at t1; times in ns
+set t0 200.5e-9
+set hold {high 3000 low 7000}
+set tail {high 1000 low 1500}
+set limit {high 2e-6 low 6e-6}
+# the PWL corners force short steps at the edges; tmax only bounds the tails
+set tmax {high 20n low 50n}
+
+# the current at time t, linear between samples
+proc at {time current t} {
+    set k [lsearch -sorted -real -bisect $time $t]
+    lassign [lrange $time $k $k+1] ta tb
+    lassign [lrange $current $k $k+1] ia ib
+    return [expr {$ia + ($ib - $ia) * ($t - $ta) / ($tb - $ta)}]
+}
+
+bench::main {
+    set dclog [bench::settled fullscale_dc 255]
+
+    foreach range {high low} {
+        lassign [bench::echoed $dclog i_$range vbn_$range vbc_$range] fin vbn vbc
+        set t1 [expr {$t0 + 1e-9 * [dict get $hold $range]}]
+        set stop [expr {$t1 + 1e-9 * [dict get $tail $range]}]
+        set cols [bench::update_run fullscale_$range "fullscale: 0 to 255 and back by LE" $range \
+            [list 0 200 255 [expr {200 + [dict get $hold $range]}] 0] $stop [dict get $tmax $range] "xdut.vbn xdut.vbc"]
+        set time [dict get $cols time]
+        set sunk [bench::sunk [dict get $cols vload#branch]]
+        set lsb [expr {$fin / 255.0}]
+        if {$lsb <= 0} { error "fullscale: code 255 sinks $fin A at $range range" }
+        set zero [lindex $sunk 0]
+        set up [bench::settle $time $sunk $t0 $t1 $fin [expr {0.5 * $lsb}]]
+        set down [bench::settle $time $sunk $t1 $stop $zero [expr {0.5 * $lsb}]]
+        if {$up >= $t1 - $t0 - 10e-9} { error "fullscale: 0 to 255 did not settle before the next update at $range range" }
+        if {$down >= $stop - $t1 - 10e-9} { error "fullscale: 255 to 0 did not settle before the end at $range range" }
+        set kn 0.0; set kc 0.0
+        foreach t $time a [dict get $cols xdut.vbn] c [dict get $cols xdut.vbc] {
+            if {$t < $t0 || $t >= $t1} continue
+            set kn [expr {max($kn, abs($a - $vbn))}]
+            set kc [expr {max($kc, abs($c - $vbc))}]
+        }
+        set error [expr {([at $time $sunk [expr {$t0 + [dict get $limit $range]}]] - $fin) / $lsb}]
+        dict set out $range [dict create settle [expr {1e6 * max($up, $down)}] up [expr {1e6 * $up}] \
+            down [expr {1e6 * $down}] error $error kn [expr {1e6 * $kn}] kc [expr {1e3 * $kc}]]
+    }
+    bench::figure settle_high_us [dict get $out high settle]
+    bench::figure settle_low_us [dict get $out low settle]
+    foreach {figure key} {rise_us up fall_us down error_at_limit_lsb error vbn_kick_uv kn vbc_kick_mv kc} {
+        foreach range {high low} { bench::figure ${figure} [dict get $out $range $key] }
+    }
+    bench::figure gradient_units [dict size [bench::units]] %d
+}

@@ -52,6 +52,10 @@ Each: what failed, its cause, its fix. Newest last.
 - **"Eta0 is negative" warnings at ss and ff.** Cause: nfet_01v8 at L = 0.15 um with W <= 0.84 um, and
   at W = 1 um with L = 0.2-0.25 um, in the ff corner. Fix: small devices are 0.42/0.2 or 1/0.2, and the
   switches 0.42 um a unit at L = 0.2 um, clean at all four corners.
+- **The switch bench printed an S drop of 0 mV.** Cause: it took V(S) - V(OUT), and S sits below
+  OUT while the group's current flows. Fix: V(OUT) - V(S).
+- **The driver row's delay transient took 28 s a corner.** Cause: ngspice took the 2 ps print step
+  as its largest time step. Fix: a 10 ps step, which gives the same delays within 0.3 ps.
 - **Vectors lost between operating points.** After a second `op` in one control section, the earlier
   `let` vectors are gone. Fix: read values into echoed lines right after each analysis.
 - **A DC sweep's later operating points could not be read** (`v(xdut.t1)` invalid). Cause: a `save`
@@ -71,6 +75,29 @@ Each: what failed, its cause, its fix. Newest last.
   Fix: `box values 0 0 0 0` before each generator call.
 - **Magic exits 0 after an error in its script.** Fix: `make layout` removes the GDS first and fails
   unless it is written again.
+- **The mirror's first extraction had 122 nfets against 66 in its netlist.** Cause: the netlist held
+  no dummies, and a dummy unit is no shorted device, since its node N is its own. Fix: the 28
+  dummies of the mirror's ring are instances in spice/dac_mirror.spice too, as the array's are.
+- **A full-scale step settled in 2.6-6.1 us at high range against 2 us.** Cause: 45 fF from VBN to
+  the group nets, almost all where the metal-2 group tracks crossed under the metal-3 VBN straps at
+  the array's sides (0.09 fF a crossing, 512 crossings); the charge decays with VBN's time constant
+  of about 4 us. Fix: the VBN and VBC straps moved to metal 4 over a metal-3 VSS plate, 14.8 fF.
+- **With the straps shielded, a full-scale step still settled in 2.6 us at ff, high range** (-0.58 LSB
+  at 2 us). Cause: 14.8 fF from VBN to the group nets remained, and each group's S node still swung
+  0.8 V, from VDD less the dump switch's Vgs to OUT; a run with that capacitance removed left
+  -0.15 LSB, so the wiring was most of the tail. Fix: the dump gates are driven to VDG, a level made
+  from a replica of the dump switch on a unit-source diode (dac_bias, dac_dumpdrive), so a dumped S
+  sits within 0.1 V of OUT; and the VSS plate was widened over the dummy columns, 11.5 fF.
+- **VDG on the VBC branch took XP2 out of saturation at 1.6 V, 0 C** (Vds 52 mV against a vdsat of
+  72 mV, 25 % less current). Cause: VDG = VBC + the replica's Vgs reached 1.55 V. Fix: VDG has a
+  branch of its own, eight more copies of XP1 into the replica on a copy of the unit source,
+  1.25-1.37 V.
+- **Magic's and KLayout's DRC found 122 metal-3 spacing errors around the plate.** Cause: metal 3
+  wider than 3 um needs 0.4 um of space. Fix: 0.4 um holes around each strap's via stack.
+- **The driver row's facing gate contacts broke poly.2** (KLayout 19, Magic 76). Cause: the two
+  pads' poly stood 0.03 um apart. Fix: a poly bridge joins them.
+- **Magic's diff/tap.10 failed 16 times at the driver row's ends.** Cause: the n-tap ran to the
+  well's edge. Fix: the n-tap stops 0.2 um inside the well.
 - **M1's source contact met its gate contact.** Cause: the generator's `polycov` narrows only the poly
   contact, not its metal 1. Fix: a metal-1 jog on the source.
 
