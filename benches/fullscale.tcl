@@ -2,8 +2,8 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 # code 0 to 255 as LE rises at 200 ns (t0, mid-edge), back to 0 at t1; times in ns
 set t0 200.5e-9
-set hold {high 3000 low 7000}
-set tail {high 1000 low 1500}
+set hold {high 2500 low 6500}
+set tail {high 2500 low 6500}
 set limit {high 2e-6 low 6e-6}
 # the PWL corners force short steps at the edges; tmax only bounds the tails
 set tmax {high 20n low 50n}

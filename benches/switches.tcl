@@ -15,11 +15,18 @@ bench::main {
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::vdd]
     set deck [list [bench::head "switches: the drawn switch row alone, the 256 codes of both ranges" dc \
-            [bench::decoder_stand_in]] \
+            [bench::logic_stand_in]] \
         "vdd vdd 0 $vdd" "vdump dump 0 $vdd" [bench::tia_load] "vcode code 0 0" [bench::code_decoder] \
         [bench::driven range $vdd] [bench::driven le $vdd] \
         "xdec d7 d6 d5 d4 d3 d2 d1 d0 range le [join [lmap l $switch_lines {set l ${l}_drive}]] rng rng_n vdd 0 dac_decoder"]
-    foreach l $switch_lines { lappend deck "r$l ${l}_drive $l $driver" }
+    # dump gates at VDG, the bias's level at tt, from the drivers' stand-in
+    set out_lines [lrange $switch_lines 0 18]
+    set dump_gates [lmap l $out_lines {string map {sw dg} $l}]
+    lappend deck "vvdg vdg 0 1.25" \
+        "xdrv [join [lmap l $out_lines {set l ${l}_drive}]] [join [lmap l $dump_gates {set l ${l}_drive}]] vdg 0 dac_dumpdrive"
+    foreach l $out_lines d $dump_gates {
+        lappend deck "r$l ${l}_drive $l $driver" "r$d ${d}_drive [string map {sw sw_n} $l] $driver"
+    }
     lappend deck "xsw out dump [join $groups] [join $switch_lines] vdd 0 dac_switches"
     dict for {g units} $bench::weights { lappend deck "i$g $g 0 0" }
 

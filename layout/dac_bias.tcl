@@ -78,30 +78,43 @@ rect metal1 [expr {$xd + 1.53}] 1.85 [expr {$xd + 1.76}] [expr {$yd - 1.0}]
 via via1 [expr {$xd + 1.515}] 1.9 [expr {$xd + 1.775}] 2.16
 rect metal2 [expr {$xd + 1.395}] 0.3 [expr {$xd + 1.895}] 2.21
 
-# dump-gate level left of XR1: XC1, a tap, XC2, a tap, XY, XRD
+# dump-gate level left of XR1: three of XC, each with a tap on its right, then XY and XRD.
+# The other three of XC stand right of XD, where the row has nothing above it.
 set xrd [expr {$xr - 6.2}]
 set xy [expr {$xr - 12.5}]
-set xc2 [expr {$xr - 22.5}]
-set xc1 [expr {$xr - 34.5}]
 set yc 7.6
-set xtc [expr {$xr - 28.8}]
-set xty [expr {$xr - 16.8}]
 set top [expr {$yr + 6.8}]
-place dac_bias_capacitor xc1 $xc1 $yc
-place dac_bias_capacitor xc2 $xc2 $yc
+set left_caps {}
+set right_caps {}
+for {set i 0} {$i < 3} {incr i} {
+    lappend left_caps [expr {$xr - 46.5 + $i * 12.0}]
+    lappend right_caps [expr {$xd + 9.0 + $i * 12.0}]
+}
+set caps [concat $left_caps $right_caps]
+set count 0
+foreach xc $caps {
+    place dac_bias_capacitor xc[incr count] $xc $yc
+}
 place dac_bias_replica xy $xy $yr
 place dac_bias_switch xrd $xrd $yd
-foreach xtap [list $xtc $xty] {
-    tap $xtap 2.1 [expr {$xtap + 0.6}] $top
+foreach xc [lrange $caps 0 end-1] {
+    tap [expr {$xc + 5.7}] 2.1 [expr {$xc + 6.3}] $top
 }
 
 # VDG from the row up the side of the last left XP3, then along under the nmos
 set xv [expr {($mirror_first - 1) * $pitch}]
 rect metal2 [expr {$xv + 0.895}] -0.75 [expr {$xv + 1.395}] 2.65
-rect metal2 [expr {$xv + 0.895}] 2.3 [expr {$xrd + 2.09}] 2.65
+rect metal2 [expr {[lindex $left_caps 0] - 3.3}] 2.3 [expr {$xrd + 2.09}] 2.65
 
-# XC1 and XC2: gates onto VDG, both strips up to a VSS line over the block
-foreach xc [list $xc1 $xc2] {
+# VDG to the right three of XC: up from the row's bar on metal 3 over VBC, then along under them
+set xh [expr {[lindex $right_caps 1] + 1.36}]
+via via2 $xh -0.64 [expr {$xh + 0.28}] -0.36
+via via2 $xh 2.335 [expr {$xh + 0.28}] 2.615
+rect metal3 [expr {$xh - 0.05}] -0.665 [expr {$xh + 0.33}] 2.64
+rect metal2 [expr {[lindex $right_caps 0] - 3.3}] 2.3 [expr {[lindex $right_caps end] + 3.3}] 2.65
+
+# XC: gates onto VDG, both strips up to a VSS line over the block
+foreach xc $caps {
     foreach dx {-3.0 0.0 3.0} {
         via via1 [expr {$xc + $dx - 0.13}] 2.345 [expr {$xc + $dx + 0.13}] 2.605
     }
@@ -110,10 +123,11 @@ foreach xc [list $xc1 $xc2] {
         rect metal1 [expr {$xs - 0.115}] [expr {$yc + 5.0}] [expr {$xs + 0.115}] $top
     }
 }
-rect metal1 [expr {$xc1 - 5.26}] [expr {$yr + 6.4}] [expr {$xt + 0.6}] $top
+rect metal1 [expr {[lindex $caps 0] - 5.26}] [expr {$yr + 6.4}] [expr {[lindex $caps end] + 5.26}] $top
 rect metal1 $xt [expr {$yr + 6.2}] [expr {$xt + 0.6}] $top
 
 # XY: source to the tap, drain to its gate and across to Y
+set xty [expr {[lindex $left_caps end] + 5.7}]
 rect metal1 [expr {$xty + 0.5}] [expr {$yr - 0.3}] [expr {$xy - 3.03}] [expr {$yr + 0.3}]
 rect metal1 [expr {$xy + 2.98}] [expr {$yr + 5.8}] [expr {$xy + 3.26}] [expr {$yr + 6.235}]
 via via1 [expr {$xy + 3.015}] [expr {$yd + 1.02}] [expr {$xy + 3.275}] [expr {$yd + 1.28}]

@@ -25,7 +25,8 @@ XP3 VDG DR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 * nf = 8 because one 3.36 um finger simulates 22 mV more Vgs than the eight that are drawn
 XRD VDG VDG Y VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.2 nf=8 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XY Y Y VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* VDG decoupling, about 1.7 pF: the drivers charge up to 60 fC of dump gates at an update, and
-* without it VDG sags until the 1.1 uA branch has brought that charge back
-XC VSS VDG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2
+* VDG decoupling, about 5 pF: a full-scale step back to 0 charges about 360 fC of dump gates from
+* VDG, which sagged 0.2 V on 1.7 pF and pulled the dumped groups' S nodes with it. More would slow
+* VDG's recovery at low range (about 260 kOhm into it)
+XC VSS VDG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6 mult=6
 .ends

@@ -64,5 +64,8 @@ cdg16 dg16 VSS 5f
 cdg17 dg17 VSS 5f
 cdg18 dg18 VSS 5f
 crng rng VSS 10f
+* OUT about 300 um from the switch row to its pin, VDG about 200 um from the bias to the driver row
+cout OUT VSS 30f
+cvdg VDG VSS 20f
 crng_n rng_n VSS 10f
 .ends moolat

@@ -132,6 +132,22 @@ proc bench::decoder_stand_in {} {
     return [join $lines \n]
 }
 
+# the dump-gate drivers' logic at their rails (VSS and VDG), beside the decoder's stand-in: with the
+# transistor inverters flipping at every code the sweep took twice the Newton iterations and fell
+# into gmin stepping. decoder_delta_lsb compares both stand-ins with the transistors.
+proc bench::dumpdrive_stand_in {} {
+    set sw [lmap k [lsearch -all -inline -regexp $bench::decoder_pins {^sw\d}] {string toupper $k}]
+    set dg [lmap k $sw {string map {SW DG} $k}]
+    set lines [list ".subckt dac_dumpdrive $sw $dg VDG VSS"]
+    foreach s $sw d $dg { lappend lines "b[string tolower $d] $d VSS v = v($s) > 0.5*v(VDG) ? 0 : v(VDG)" }
+    lappend lines ".ends dac_dumpdrive"
+    return [join $lines \n]
+}
+
+proc bench::logic_stand_in {} {
+    return "[bench::decoder_stand_in]\n[bench::dumpdrive_stand_in]"
+}
+
 # the lines of one subcircuit, continuations joined, in lower case
 proc bench::subckt_lines {text name} {
     set inside 0
@@ -485,7 +501,7 @@ proc bench::decoder_deck {name kind code range lines control {decoder transistor
     set vdd [bench::vdd]
     set deck "$dir/$name.sp"
     if {$decoder eq "stand-in"} {
-        set head [bench::head "$name: code $code, range $range, the decoder's stand-in" $kind [bench::decoder_stand_in]]
+        set head [bench::head "$name: code $code, range $range, the logic's stand-in" $kind [bench::logic_stand_in]]
         set nodeset ""
     } else {
         set head [bench::head "$name: code $code, range $range, transistor decoder" $kind]
@@ -504,7 +520,7 @@ proc bench::decoder_deck {name kind code range lines control {decoder transistor
 # at level to start with
 proc bench::code_sweep {name title level control} {
     set deck "[bench::env SIGNOFF_DIR]/$name.sp"
-    bench::write $deck [join [list [bench::head $title dc [bench::decoder_stand_in]] \
+    bench::write $deck [join [list [bench::head $title dc [bench::logic_stand_in]] \
         [bench::dut] [bench::tia_load] [bench::code_decoder] \
         "vcode code 0 0" [bench::driven range $level] [bench::driven le [bench::vdd]] \
         ".control" {*}$control ".endc" ".end"] \n]

@@ -10,7 +10,7 @@ set format x ""
 plot tables."/fullscale_tt_high.dat" skip 1 using 1:2 with lines lw 1.5 title "high range, tt", \
      tables."/fullscale_tt_low.dat" skip 1 using 1:2 with lines lw 1.5 title "low range, tt"
 set format x "%g"
-set xlabel "time from the first LE rising (us); the second update is at 3 us (high) and 7 us (low)"
+set xlabel "time from the first LE rising (us); the second update is at 2.5 us (high) and 6.5 us (low)"
 set ylabel "error (LSB)"
 set yrange [-2:2]
 plot tables."/fullscale_tt_high.dat" skip 1 using 1:3 with lines lw 1.5 title "high, tt", \
