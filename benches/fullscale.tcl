@@ -24,7 +24,7 @@ bench::main {
         set t1 [expr {$t0 + 1e-9 * [dict get $hold $range]}]
         set stop [expr {$t1 + 1e-9 * [dict get $tail $range]}]
         set cols [bench::update_run fullscale_$range "fullscale: 0 to 255 and back by LE" $range \
-            [list 0 200 255 [expr {200 + [dict get $hold $range]}] 0] $stop [dict get $tmax $range] "xdut.vbn xdut.vbc"]
+            [list 0 200 255 [expr {200 + [dict get $hold $range]}] 0] $stop [dict get $tmax $range] "xdut.vbn xdut.vbc xdut.vdg"]
         set time [dict get $cols time]
         set sunk [bench::sunk [dict get $cols vload#branch]]
         set lsb [expr {$fin / 255.0}]
@@ -40,13 +40,18 @@ bench::main {
             set kn [expr {max($kn, abs($a - $vbn))}]
             set kc [expr {max($kc, abs($c - $vbc))}]
         }
+        # VDG's largest departure from its level before the first update, both steps
+        set vdg [dict get $cols xdut.vdg]
+        set sag 0.0
+        foreach t $time g $vdg { if {$t >= $t0} { set sag [expr {max($sag, abs($g - [lindex $vdg 0]))}] } }
         set error [expr {([at $time $sunk [expr {$t0 + [dict get $limit $range]}]] - $fin) / $lsb}]
         dict set out $range [dict create settle [expr {1e6 * max($up, $down)}] up [expr {1e6 * $up}] \
-            down [expr {1e6 * $down}] error $error kn [expr {1e6 * $kn}] kc [expr {1e3 * $kc}]]
+            down [expr {1e6 * $down}] error $error kn [expr {1e6 * $kn}] kc [expr {1e3 * $kc}] \
+            sag [expr {1e3 * $sag}]]
     }
     bench::figure settle_high_us [dict get $out high settle]
     bench::figure settle_low_us [dict get $out low settle]
-    foreach {figure key} {rise_us up fall_us down error_at_limit_lsb error vbn_kick_uv kn vbc_kick_mv kc} {
+    foreach {figure key} {rise_us up fall_us down error_at_limit_lsb error vbn_kick_uv kn vbc_kick_mv kc vdg_sag_mv sag} {
         foreach range {high low} { bench::figure ${figure} [dict get $out $range $key] }
     }
     bench::figure gradient_units [dict size [bench::units]] %d

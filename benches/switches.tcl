@@ -39,7 +39,7 @@ bench::main {
     }
     set path "$dir/switches.sp"
     bench::write $path [join [concat $deck ".control" $ctl ".endc" ".end"] \n]
-    set log [bench::ngspice $path]
+    set log [bench::ngspice $path [bench::sweep_init]]
 
     set counts [bench::iterations $log]
     if {[llength $counts] != 2} { error "bench: [llength $counts] iteration counts in $log, not 2" }

@@ -402,12 +402,29 @@ proc bench::write {path text} {
     close $f
 }
 
+# signoff's start-up file less its HSPICE compatibility, for the code sweeps. Under ngbehavior=hsa
+# ngspice solves every point of a DC sweep from a cold start and reorders the matrix, where it
+# otherwise starts each point from the last: a sweep took four times as long, its currents equal
+# within 1e-6 LSB (notes/failures.md). The operating points of decoder_delta_lsb keep the file whole.
+proc bench::sweep_init {} {
+    set dir [file join [bench::env SIGNOFF_DIR] sweep_init]
+    file mkdir $dir
+    set lines [split [bench::slurp [file join [bench::env SPICE_USERINIT_DIR] .spiceinit]] \n]
+    if {![llength [lsearch -all -regexp $lines {^set ngbehavior=}]]} {
+        error "bench: signoff's start-up file sets no ngbehavior: the code sweeps' copy is not needed"
+    }
+    bench::write [file join $dir .spiceinit] [join [lsearch -all -inline -not -regexp $lines {^set ngbehavior=}] \n]
+    return $dir
+}
+
 # an exit code, an error line, a failed sweep or a transient fallback of an operating point (R4)
-# fails the bench
-proc bench::ngspice {deck} {
+# fails the bench; init is a folder of another start-up file
+proc bench::ngspice {deck {init ""}} {
     set log [file rootname $deck].log
     set err [file rootname $deck].err
-    if {[catch {exec ngspice -b $deck > $log 2> $err} msg]} {
+    set command [list ngspice -b $deck]
+    if {$init ne ""} { set command [list env SPICE_USERINIT_DIR=$init {*}$command] }
+    if {[catch {exec {*}$command > $log 2> $err} msg]} {
         error "bench: ngspice failed on $deck (see $log and $err): $msg"
     }
     set i 0
@@ -422,6 +439,9 @@ proc bench::ngspice {deck} {
         if {[regexp {(?i)\m(error|aborted|singular matrix|timestep too small|no convergence)\M} $line]} {
             error "bench: ngspice output of $deck, line $i: $line"
         }
+    }
+    if {$init ne "" && ![string match "*No compatibility mode selected*" [bench::slurp $log]]} {
+        error "bench: $deck ran in a compatibility mode (see $log)"
     }
     return $log
 }
@@ -524,7 +544,7 @@ proc bench::code_sweep {name title level control} {
         [bench::dut] [bench::tia_load] [bench::code_decoder] \
         "vcode code 0 0" [bench::driven range $level] [bench::driven le [bench::vdd]] \
         ".control" {*}$control ".endc" ".end"] \n]
-    return [bench::ngspice $deck]
+    return [bench::ngspice $deck [bench::sweep_init]]
 }
 
 # the settled point at a code, each range, with the decoder's stand-in (at a tenth of the tolerances

@@ -101,4 +101,20 @@ test settle-band {half the band takes longer: 0.875} -body {
     bench::settle {0 0.5 1.0 1.5} {1.0 0.5 0.0 0.0} 0 2 0.0 0.125
 } -result 0.875
 
+# a start-up file in a folder of tests/cases stands for signoff's; the copy goes to a temporary folder
+proc sweep_init {case} {
+    set ::env(SPICE_USERINIT_DIR) [file join $::root tests cases $case]
+    set ::env(SIGNOFF_DIR) [makeDirectory sweep_init_run]
+    if {[catch {bench::slurp [file join [bench::sweep_init] .spiceinit]} m]} { return $m }
+    return $m
+}
+
+test sweep-init {the code sweeps' start-up file: signoff's, less its ngbehavior line} -body {
+    sweep_init spiceinit-hsa
+} -result "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n\n"
+
+test sweep-init-none {a start-up file with no ngbehavior line is rejected} -body {
+    sweep_init spiceinit-plain
+} -result {bench: signoff's start-up file sets no ngbehavior: the code sweeps' copy is not needed}
+
 cleanupTests

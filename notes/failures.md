@@ -119,11 +119,21 @@ Each: what failed, its cause, its fix. Newest last.
   point. Fix: the compliance sweeps take the decoder's stand-in, as the code sweeps do.
 - **Code sweeps fall into gmin stepping at every code in some runs** (newton_per_code 437.5 in
   mismatch sample 44 against 26-30 in the other 49; the schematic run's low-range sweeps at tt about
-  700 a code, past signoff's 30 minutes). Cause: not found; the same sweep behaves or not as the
-  matrix changes (schematic against extracted, a mismatch draw). Attempts on sample 44: itl2 from 300
-  to 1000, still gmin stepping at every code; the code sources straight on D7..D0 without their
-  1 kOhm drivers, the same; gmin from 1e-15 to 1e-12 S, 71.3 a code, where the first cut found 1e-12
-  ten times worse at tt. Open: signoff/pending newton_per_code.
+  700 a code, past signoff's 30 minutes). Attempts on sample 44, before the cause was found: itl2
+  from 300 to 1000, still gmin stepping at every code; the code sources straight on D7..D0 without
+  their 1 kOhm drivers, the same; gmin from 1e-15 to 1e-12 S, 71.3 a code, where the first cut found
+  1e-12 ten times worse at tt.
+- **With the core drawn, inl took 15 minutes a corner and CI ran out of signoff's 30 minutes** (inl
+  at tt, an inl_mc sample at ss; newton_per_code 139.3 at tt). Cause: signoff's start-up file sets
+  ngbehavior=hsa, and in HSPICE compatibility ngspice solves every point of a DC sweep as a new
+  operating point from a cold start, with the matrix reordered, where it otherwise starts from the
+  last point. Codes 128-223 at high range then fell into gmin stepping at 20 of 32 codes (8455
+  iterations for 32 codes, against 407 with a nodeset of every node and 7105 for all 256 codes
+  without the compatibility); itl2 from 1 to 300 changed nothing, since the sweep never calls the
+  iteration it limits. This was also the cause of the entry above. Fix: the code sweeps read
+  signoff's start-up file less its ngbehavior line (bench::sweep_init). inl at tt took 5.4 minutes
+  with 30.8 iterations a code, every printed figure equal but the last digit of dnl_lsb and
+  decoder_delta_lsb (0.00036061 to 0.00036067); an inl_mc sample at ss about a minute.
 
 ## The model
 - **OpenVAF rejected token pasting in a macro** (`i_high_``name`): "not found in the current
