@@ -16,38 +16,50 @@ A cascoded input mirror of 8 (high range) or 32 (low range) unit-equivalents set
 reference; a replica of 30 unit currents sets the cascode bias VBC, so it follows the range. A
 thermometer decoder in SystemVerilog, synthesised to sky130_fd_sc_hd, drives the switches through
 one transparent latch a line (sky130_fd_sc_hd__dlxbp_1), so all switches move together when LE
-rises.
+rises. The out switches' gates swing between VSS and VDD; the dump switches' gates swing between
+VSS and VDG, the gate voltage of a replica dump switch on a unit-source copy (about 1.12-1.37 V),
+through a row of 19 inverters supplied from VDG (dac_dumpdrive). A dumped group's drains then sit
+near OUT, and a full-scale step moves them by at most 0.13 V, so little charge couples into VBN.
+
+The analog core (array, switch row, driver row, mirror and bias) is drawn in Magic Tcl on the
+kit's device generators and extracted (capacitance only) into every transistor bench. The decoder
+is placed and routed by the kit's OpenROAD flow; the benches simulate its gate netlist on the kit's
+transistor cells.
 
 Figures here name the run that made them:
 
-- *The sign-off run*: ``make signoff`` (``signoff run signoff/dac_array.toml``, then
-  ``signoff run signoff/moolat.toml``) of 2026-12-22, from 02:10 to 02:35 UTC, on commit e4c82ac.
-  The unit array is drawn and extracted (capacitance only) in every transistor bench; the
-  switches, mirror and bias run from their schematics, and the decoder from its gate netlist on
-  the kit's transistor cells.
-- *The crossing run*: ``make crossings`` of 2026-12-22, 00:33 UTC, on commit 6a420b0, whose
-  circuits the sign-off run's commit keeps (doc/design_review.rst, "Crossings").
+- *The sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC, ``signoff run`` of
+  every configuration in signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS, on the
+  files of commit e3d4b3e but for the full-scale bench's vdg_sag_mv, added after it.
+- *The full-scale rerun*: ``signoff sim signoff/moolat.toml fullscale`` at the four corners,
+  2026-12-22, 17:30 UTC, on the files of commit e3d4b3e; it printed every figure of the sign-off
+  run again, and vdg_sag_mv.
+- *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
+  benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
+  fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners
+  that the sign-off run leaves out; the whole core extracted.
 
 Block diagram
 -------------
 
 ::
 
-    D7..D0 RANGE LE                         OUT (TIA input, ~0.6 V)     DUMP (tie to VDD)
-          |                                   ^                             ^
-    +-------------+  sw[18:0], sw_n[18:0]  +--+-----------------------------+--+
-    | dac_decoder |----------------------->| dac_switch x 20: NMOS pairs        |
-    | SV -> hd    |                        +--^------------------------------^--+
-    +------+------+                           | T1..T15 (16 units), B3..B0   | BT (1 unit,
-           | rng, rng_n                       | (8, 4, 2, 1 units)           | always dumped)
-    IREF   v                               +--+------------------------------+--+
-   1 uA->+------------+  VBN  ------------>| dac_array: 16 x 16 dac_unit,        |
-         | dac_mirror |  VBC  ------------>| complete Latin square, ring of 68   |
-         +-----^------+        +---------->| dummies                             |
-               |  VBC          |           +-------------------------------------+
-         +-----+------+--------+
-         |  dac_bias  |  (VBC from a replica of 30 unit currents)
-         +------------+
+    D7..D0 RANGE LE                         OUT  (TIA input, ~0.6 V)      DUMP (tie to VDD)
+          |                                   ^                              ^
+    +-------------+  sw[18:0]  +--------+  +--+------------------------------+--+
+    | dac_decoder |----+------>| dac_   |->| dac_switches: 20 NMOS pairs         |
+    | SV -> hd    |    |       | dump-  |dg| SW: out gates, DG: dump gates       |
+    +------+------+    +------>| drive  |  +--^-------------------------------^--+
+           | rng, rng_n        +---^----+     | T1..T15 (16 units), B3 B2 B1 B0   | BT (1 unit,
+    IREF   v                       | VDG      | (8, 4, 2, 1 units)                | always dumped)
+   1 uA->+------------+  VBN  -----|------>+--+-----------------------------------+--+
+         | dac_mirror |  VBC  -----|------>| dac_array: 16 x 16 dac_unit (source +  |
+         +-----^------+        +---|------>| cascode), complete Latin square, ring  |
+               |  VBC          |   |       | of 68 dummies                          |
+         +-----+------+--------+   |       +----------------------------------------+
+         |  dac_bias  |------------+
+         +------------+   VBC from a replica of 30 unit currents, VDG from a replica of a dump
+                          switch on a unit-source copy; both follow the range
 
 Pins
 ----
@@ -145,16 +157,17 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-One row for each row of the specification. INL is endpoint INL (the line through codes 0 and 255)
-and DNL is against that line's step; each bench that holds the array applies the
-specification's threshold gradient. "Typical" is tt; "worst" is the worst corner, with its range
-where the figure has one for each. Netlist: "extracted" means the unit array is the drawn and
-extracted one and the other blocks are transistors; "model" means the Verilog-A model with its
-parameters from block runs on the same netlist.
+One row for each row of the specification, and the two full-scale rows of the design's own. INL
+is endpoint INL (the line through codes 0 and 255) and DNL is against that line's step; each bench
+that holds the array applies the specification's threshold gradient. "Typical" is tt; "worst" is
+the worst corner, with its range where the figure has one for each. Netlist: "extracted" means
+the array, switch row, driver row, mirror and bias drawn and extracted, and the decoder its gate
+netlist on the kit's transistor cells; "model" means the Verilog-A model with its parameters from
+block runs on the same netlist. Every figure is from the sign-off run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 12 16 16 10 10
+   :widths: 22 16 12 16 20 14
 
    * - parameter
      - conditions
@@ -162,228 +175,363 @@ parameters from block runs on the same netlist.
      - typical
      - worst
      - netlist
-     - run
    * - INL
      - both ranges, every corner
      - <= 0.8 LSB
      - 0.092 high, 0.098 low
      - 0.108 (ss, low)
      - extracted
-     - sign-off
    * - DNL
      - both ranges, every corner
      - <= 0.4 LSB
      - 0.065 high, 0.067 low
      - 0.074 (ss, low)
      - extracted
-     - sign-off
    * - mismatch yield
      - INL <= 1 and DNL <= 0.5 LSB; low range, ss, 1.6 V, 0 C; 50 samples
      - >= 45 of 50
      - -
-     - 50 of 50; INL at most 0.392 LSB, DNL at most 0.240 LSB
+     - 50 of 50; INL at most 0.302 LSB, DNL at most 0.258 LSB
      - extracted
-     - sign-off
    * - full-scale change over OUT
      - OUT 0.35 to 1.2 V, high range, 1.6 V, every corner
      - <= 0.5 LSB
-     - 0.108
-     - 0.109 (ff)
+     - 0.111
+     - 0.116 (ff)
      - extracted
-     - sign-off
    * - settling, 127 to 128
      - to 0.5 LSB, high range
      - <= 2 us
-     - 0.068 us
-     - 0.071 us (ss_hot)
+     - 0.028 us
+     - 0.047 us (ss)
      - extracted
-     - sign-off
    * - settling, 127 to 128
      - to 0.5 LSB, low range
      - <= 6 us
-     - 0.174 us
-     - 0.210 us (ss_hot)
+     - 0.156 us
+     - 0.202 us (ff)
      - extracted
-     - sign-off
+   * - settling, 0 to 255 and 255 to 0
+     - to 0.5 LSB, high range, the worse of the two (a row of the design's own)
+     - <= 2 us
+     - 0.098 us
+     - 0.104 us (ss)
+     - extracted
+   * - settling, 0 to 255 and 255 to 0
+     - to 0.5 LSB, low range, the worse of the two (a row of the design's own)
+     - <= 6 us
+     - 0.193 us
+     - 0.225 us (ss_hot)
+     - extracted
    * - full-scale ratio
      - high range over low range, every corner
      - 4.00 +- 1.5 %
      - 4.0025
      - 4.0033 (ss)
      - extracted
-     - sign-off
    * - quiescent current
      - I(VDD), 1.8 V, 27 C, tt; output and dump currents excluded
      - <= 15 uA
-     - 6.88 uA high, 1.00 uA low
-     - 6.88 uA (high)
+     - 7.94 uA high, 1.27 uA low
+     - 7.94 uA (high)
      - extracted
-     - sign-off
    * - model agreement
      - largest INL difference, model against transistors, every code, both ranges
      - <= 0.15 LSB
      - 0.00019 LSB
-     - 0.00033 LSB (ss)
+     - 0.00032 LSB (ss)
      - model and extracted
-     - sign-off
    * - SFDR yield (stretch)
-     - SFDR >= 50 dBc, 1000.98 Hz full-scale sine at 100 kS/s, both ranges, tt, 50 samples
+     - SFDR >= 50 dBc, 1000.98 Hz full-scale sine at 100 kS/s, both ranges, tt, 50 samples; static (the model's output at the end of each update)
      - >= 45 of 50
      - -
-     - 50 of 50; SFDR 60.5 to 67.5 dBc
+     - 50 of 50; SFDR 60.7 to 67.5 dBc
      - model
-     - sign-off
    * - decoder bench
      - every input, LE hold, power-up; RTL, gate netlist and the routed netlist
      - 0 disagreeing vectors
-     - 0 of 263,681
+     - 0
      - 0
      - logic
-     - sign-off
    * - decoder setup slack
      - routed, slow and fast Liberty, 5 % derate
      - >= 0 ns
      - -
      - 4.51 ns
      - routed decoder
-     - sign-off
    * - decoder hold slack
      - routed, slow and fast Liberty, 5 % derate
      - >= 0 ns
      - -
      - 0.49 ns
      - routed decoder
-     - sign-off
    * - decoder DRC errors
      - KLayout's sky130 deck on the routed GDS
      - 0
      - -
      - 0
      - routed decoder
-     - sign-off
    * - decoder LVS errors
      - Magic extraction against the flow's gate netlist (netgen)
      - 0
      - -
      - 0
      - routed decoder
-     - sign-off
-   * - array INL (dac_array alone)
-     - each group into its own 0.6 V source, both ranges, every corner
-     - <= 0.8 LSB
-     - 0.095 high, 0.099 low
-     - 0.109 (ss, low)
-     - extracted
-     - sign-off
 
-Other figures of the same run, at tt: full scale 31.25 uA (high) and 7.81 uA (low) at
-OUT = 0.6 V, and 122.5 nA and 30.6 nA a step between codes 0 and 255 into the TIA load (inl
-bench); full-scale output resistance 43 MOhm (high) and 97 MOhm (low), from the model's block run; each unit's output
-resistance at OUT = 0.35 V at least 4.6 GOhm (high range); the sequential placement, printed
-beside the Latin square with the same gradient, gives INL 0.78 to 1.00 LSB and DNL 0.44 to
-0.57 LSB.
+Each drawn block also meets a row of its own on its extracted netlist at the four corners, with
+drc and lvs clean:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 14 26
+
+   * - block
+     - row
+     - limit
+     - worst
+   * - dac_array
+     - INL from its group currents, each group into its own 0.6 V source, both ranges
+     - <= 0.8 LSB
+     - 0.109 LSB (ss, low)
+   * - dac_switches
+     - INL of the current that the switches alone steer into OUT, nominal group currents
+     - <= 0.8 LSB
+     - 2.9e-6 LSB
+   * - dac_dumpdrive
+     - distance of a DG output from VDG or VSS, all 19 lines, both states
+     - <= 1 mV
+     - 4.9e-6 mV
+   * - dac_mirror
+     - probe current ratio, high range over low range
+     - 3.94 to 4.06
+     - 3.9992 to 3.9994
+   * - dac_bias
+     - full-scale change of a 255-unit probe biased by the bias alone, OUT 0.35 to 1.2 V, 1.6 V
+     - <= 0.5 LSB
+     - 0.182 LSB (ss)
+
+Other figures of the same run, at tt unless a range is given:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - quantity
+     - value
+   * - full scale at OUT = 0.6 V (ratio bench)
+     - 31.25 uA high, 7.81 uA low
+   * - step between codes 0 and 255 into the TIA load (inl bench)
+     - 122.5 nA high, 30.6 nA low
+   * - full-scale output resistance (model's block run)
+     - 43 MOhm high, 97 MOhm low; 40-49 MOhm high over the four corners
+   * - each unit's output resistance at OUT = 0.35 V, high range (compliance bench)
+     - at least 4.6 GOhm over the four corners
+   * - sequential placement with the same gradient (inl bench)
+     - INL 0.78 to 1.00 LSB, DNL 0.44 to 0.57 LSB over the four corners
+   * - VDG, the dump gates' high level (dac_bias bench, 1.6 V)
+     - 1.12 V (ff) to 1.37 V (ss); the bias draws 4.81 to 4.84 uA
+   * - VDG's sag at a full-scale step (full-scale rerun)
+     - 84 to 99 mV over the four corners
+   * - dump-gate driver delay (dac_dumpdrive bench)
+     - rise 0.59 to 0.89 ns, fall 0.20 to 0.44 ns over the four corners
 
 Crossings
 ~~~~~~~~~
 
-The crossing run takes the ratio, compliance, step and array benches to eleven corners that the
-table above leaves out. Every figure holds its limit at every one.
+The crossing run takes the ratio, compliance, step and fullscale benches and each drawn block's own
+bench to eleven corners that the sign-off run leaves out, with the core extracted. compliance holds
+the supply at 1.6 V, as its row says, and runs both ranges. Every row holds at every crossing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 24 16 16 10 10
+   :widths: 13 21 14 14 14 10 10
 
    * - corner
      - process, supply, temperature
-     - full-scale change, LSB (high / low)
-     - settling, us (high / low)
-     - ratio
-     - array INL, LSB
+     - compliance, LSB (high / low)
+     - 127 to 128, us (high / low)
+     - full scale, us (high / low)
+     - fs_ratio
+     - array_inl, LSB
    * - ff_1v6_hot
      - ff, 1.6 V, 70 C, low R and C
-     - 0.109 / 0.184
-     - 0.072 / 0.202
+     - 0.116 / 0.196
+     - 0.042 / 0.218
+     - 0.080 / 0.231
      - 4.0016
      - 0.087
    * - ff_1v6_cold
      - ff, 1.6 V, 0 C, low R and C
-     - 0.118 / 0.220
-     - 0.065 / 0.172
+     - 0.126 / 0.237
+     - 0.025 / 0.149
+     - 0.097 / 0.192
      - 4.0032
      - 0.109
    * - ss_1v98_cold
      - ss, 1.98 V, 0 C, high R and C
-     - 0.107 / 0.202
-     - 0.064 / 0.171
+     - 0.104 / 0.199
+     - 0.051 / 0.107
+     - 0.105 / 0.060
      - 4.0034
      - 0.109
    * - sf_1v6_cold
      - sf, 1.6 V, 0 C
-     - 0.119 / 0.223
-     - 0.065 / 0.170
+     - 0.131 / 0.246
+     - 0.009 / 0.162
+     - 0.093 / 0.207
      - 4.0032
      - 0.109
    * - sf_1v6_hot
      - sf, 1.6 V, 70 C
-     - 0.110 / 0.186
-     - 0.072 / 0.200
+     - 0.120 / 0.203
+     - 0.047 / 0.231
+     - 0.073 / 0.236
      - 4.0016
      - 0.087
    * - fs_1v6_cold
      - fs, 1.6 V, 0 C
-     - 0.105 / 0.199
-     - 0.066 / 0.176
+     - 0.099 / 0.189
+     - 0.051 / 0.108
+     - 0.106 / 0.112
      - 4.0034
      - 0.109
    * - fs_1v6_hot
      - fs, 1.6 V, 70 C
-     - 0.100 / 0.168
-     - 0.071 / 0.211
+     - 0.095 / 0.161
+     - 0.010 / 0.182
+     - 0.098 / 0.217
      - 4.0017
      - 0.087
    * - tt_cold
      - tt, 1.8 V, 0 C
-     - 0.112 / 0.211
-     - 0.067 / 0.161
+     - 0.115 / 0.218
+     - 0.043 / 0.128
+     - 0.103 / 0.159
      - 4.0033
      - 0.109
    * - tt_hot
      - tt, 1.8 V, 70 C
-     - 0.105 / 0.177
-     - 0.071 / 0.194
+     - 0.108 / 0.182
+     - 0.031 / 0.198
+     - 0.091 / 0.218
      - 4.0017
      - 0.087
    * - ss_low_rc
      - ss, 1.6 V, 0 C, low R and C
-     - 0.107 / 0.202
-     - 0.066 / 0.176
+     - 0.104 / 0.199
+     - 0.047 / 0.123
+     - 0.104 / 0.156
      - 4.0033
      - 0.109
    * - ff_high_rc
      - ff, 1.98 V, 70 C, high R and C
-     - 0.109 / 0.184
-     - 0.067 / 0.205
+     - 0.116 / 0.196
+     - 0.033 / 0.202
+     - 0.090 / 0.214
      - 4.0016
      - 0.087
+
+Limits: compliance 0.5 LSB (high range), settling 2 and 6 us for both the carry and the full-scale
+rows, ratio 3.94 to 4.06, array_inl 0.8 LSB. The blocks' own rows held at every crossing:
+switches_inl at most 3.0e-6 LSB, mirror_ratio 3.9992 to 3.9994, bias_compliance 0.153 to 0.187 LSB
+(VDG 1.08 V at sf_1v6_hot to 1.42 V at fs_1v6_cold, 4.80-4.85 uA), dumpdrive_levels at most
+1.3e-5 mV (rise 0.55-0.99 ns, fall 0.20-0.44 ns). At the cold corners the low range's M1 misses
+vdsat + 100 mV by up to 14.4 mV (m1_margin_mv, ff_1v6_cold), as at ss; its full scale still moves
+at most 0.246 LSB over 0.35-1.2 V (sf_1v6_cold). vdg_sag_mv 82-104 mV, s_dip_mv 8.4-14.2 mV,
+glitch_fc -29 to +63 fC, and the full-scale steps' vbn_kick_uv at most 213 uV (sf_1v6_hot). No
+block stopped working, so no case is listed.
 
 The carry
 ---------
 
-At a carry the swinging groups' drains move between OUT and the dump side, and the charge of
-their extracted tracks (about 0.8 pF each) reaches the load. From 127 to 128 at tt the sunk
-current swings to -6.0 uA at high range and -17.3 uA at low range about 2 ns after LE rises, and
-is back within a few of the load's 4 ns time constants; the charge against the final current over
-the first 100 ns (glitch_fc) is -137 to -380 fC over the four corners. At low range a tail
-follows while VBC recovers (vbc_tau_us at most 0.113 us); settling to 0.5 LSB takes 0.17 to
-0.21 us, against a limit of 6 us. The step plot below shows both ranges.
+At a carry the swinging groups' drains move between OUT and the dump side by at most 0.13 V, so
+little charge of their extracted tracks (about 0.8 pF each) reaches the load. From 127 to 128 the
+charge against the final current over the first 100 ns (glitch_fc) is -21 to +50 fC over the four
+corners, and the S node of a switched group dips by at most 12.8 mV while a pair's two switches
+are both off. Settling to 0.5 LSB takes 0.026 to 0.047 us at high range and 0.12 to 0.20 us at
+low range, against limits of 2 and 6 us. The step plot below shows both ranges.
+
+Full-scale steps
+----------------
+
+A step from 0 to 255 swings every group at once. With the dump gates at VDD the group nets
+swung about 0.8 V, and their coupling to VBN (45 fF in the first drawing) held the output outside
+0.5 LSB for up to 6 us while VBN recovered with its 4 us time constant. The array now runs VBN
+and VBC on metal 4 over a metal-3 VSS plate (11.54 fF from VBN to every group net together), and
+the dump gates at VDG keep the swing within 0.13 V. Sign-off run, each range from code 0 to 255
+and back, the worse of the two settling times:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - high range, us
+     - low range, us
+     - VBN kick, uV (high / low)
+     - VBC kick, mV (high / low)
+   * - tt
+     - 0.098
+     - 0.193
+     - 100 / 99
+     - 2.8 / 2.6
+   * - ss
+     - 0.104
+     - 0.156
+     - 141 / 50
+     - 3.7 / 1.5
+   * - ss_hot
+     - 0.093
+     - 0.225
+     - 64 / 136
+     - 1.9 / 3.7
+   * - ff
+     - 0.090
+     - 0.212
+     - 60 / 163
+     - 2.7 / 4.4
+
+255 to 0 settles within 0.031 us (high) and 0.085 us (low). Limits: 2 us high, 6 us low.
 
 Area
 ----
 
-The unit array with its dummy ring and tap ring is 168 x 465 um, 78,380 um2 (budget 0.12 mm2).
-The routed decoder takes a 60 x 60 um die (3,600 um2; 473 um2 of cells placed at a density of
-0.45), with 292 cells that the flow added: three clock buffers on LE, 30 taps and fill. The
-switches, mirror and bias are not drawn.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 20 35
+
+   * - block
+     - size
+     - area
+     - plot
+   * - dac_array
+     - 168 x 465 um
+     - 78,380 um2
+     - plots/array.png
+   * - dac_mirror
+     - 81 x 163 um
+     - 13,287 um2
+     - plots/mirror.png
+   * - dac_switches
+     - 299 x 6.8 um
+     - 2,036 um2
+     - plots/switches.png
+   * - dac_bias
+     - 118 x 17.6 um
+     - 2,076 um2
+     - plots/bias.png
+   * - dac_dumpdrive
+     - 31 x 6.8 um
+     - 210 um2
+     - plots/dumpdrive.png
+   * - dac_decoder, routed
+     - 60 x 60 um
+     - 3,600 um2
+     - -
+
+The blocks total 99,589 um2; the top level that joins them is not drawn. The routed decoder holds
+473 um2 of cells at a density of 0.45, with 292 cells that the flow added: three clock buffers on
+LE, 30 taps and fill. Areas are signoff's area_um2 of each block's configuration.
 
 Model
 -----
@@ -395,9 +543,10 @@ into build/model/moolat.osdi. Each logic input is a smooth step at VDD/2, and th
 
 with b_k the decoded bit of group k (a thermometer step of D7..D4, or D3..D0) and the sum of
 b_k I_k through a first-order lag of time constant tau. I_k and g_k of each range come from a
-block run at the same corner and mismatch sample: the extracted array, the mirror, the bias and
-the switches on transistors, every group steered to its own source at 0.6 V and at 0.7 V, the
-gradient applied. BT, the twentieth group, is always dumped and carries no term.
+block run at the same corner and mismatch sample: the extracted array, mirror and bias, every
+group through its own schematic switch pair (dac_switch) into its own source at 0.6 V and at
+0.7 V, the gradient applied. The drawn switch row joins every group at one OUT, so the block run
+keeps one schematic pair a group. BT, the twentieth group, is always dumped and carries no term.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +581,8 @@ gradient applied. BT, the twentieth group, is always dumped and carries no term.
      - output conductance of group G, high and low range
 
 The model bench sweeps the model and the whole DAC on transistors over 256 codes of both ranges
-into the same load; the largest INL difference is 0.00033 LSB (model agreement row). The sfdr
+into the same load; the largest INL difference is 0.00032 LSB (model agreement row). That row is
+a superposition check: the model's currents come from the same netlist, corner and sample. The sfdr
 bench drives the model with a coherent record, 41 cycles of a full-scale sine in 4096 updates at
 100 kS/s (1000.98 Hz), reads the output once an update at the end of its period, and takes SFDR
 from a radix-2 FFT (tcl/spectrum.tcl) as the fundamental against the largest other bin.
@@ -441,12 +591,12 @@ Plots
 -----
 
 doc/plots/Makefile makes each plot with gnuplot from the sign-off run's data under
-build/signoff/moolat/spec, and the array from build/layout/dac_array.gds with KLayout; each plot's
-title names its run.
+build/signoff/moolat/spec, and the blocks from their GDS under build/layout with KLayout; each
+plot's title names its run.
 
 .. figure:: plots/transfer.png
 
-   Transfer curve of both ranges, tt (inl bench, Latin square, extracted array).
+   Transfer curve of both ranges, tt (inl bench, Latin square, extracted core).
 
 .. figure:: plots/inl_dnl.png
 
@@ -461,6 +611,10 @@ title names its run.
 
    The 127 to 128 step of both ranges into the TIA load, tt (step bench).
 
+.. figure:: plots/fullscale.png
+
+   The steps from 0 to 255 and back of both ranges into the TIA load (fullscale bench).
+
 .. figure:: plots/compliance.png
 
    Full-scale current against V(OUT) at 1.6 V, both ranges, four corners (compliance bench).
@@ -472,3 +626,19 @@ title names its run.
 .. figure:: plots/array.png
 
    The drawn unit array (layout/dac_array.tcl, ``make layout``).
+
+.. figure:: plots/mirror.png
+
+   The drawn input mirror (layout/dac_mirror.tcl).
+
+.. figure:: plots/switches.png
+
+   The left 60 um of the drawn switch row (layout/dac_switches.tcl).
+
+.. figure:: plots/bias.png
+
+   The drawn bias (layout/dac_bias.tcl).
+
+.. figure:: plots/dumpdrive.png
+
+   The drawn dump-gate driver row (layout/dac_dumpdrive.tcl).

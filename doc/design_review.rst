@@ -2,25 +2,32 @@ moolat design review
 ====================
 
 This is the project's review table. It names each finding of the plan's design review (R1 to R12
-of the first round, R13 to R16 of the second) and case 1 of the second review, with the test or
-run that answers it and that run's result, and the planted faults.
+of the first round, R13 to R16 of the second, R17 to R27 of the third) and case 1 of the second
+review, the findings V1 to V10 of the review of the dump-gate level, with the test or run that
+answers each and that run's result, and the planted faults.
 
 Runs named here:
 
-- *The sign-off run*: ``make signoff`` of 2026-12-22, started 02:10 UTC, on commit e4c82ac:
-  ``signoff run signoff/dac_array.toml`` (*the array run*, SIGNOFF PASS), then ``signoff run
-  signoff/moolat.toml``. The unit array is drawn and extracted (capacitance only); the switches,
-  mirror and bias run from their schematics and the decoder from its gate netlist. Every figure of
-  the first sign-off run (2026-12-22, 00:11 UTC, commit 024c8a1) that this page quoted came out
-  the same.
+- *The sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC, ``signoff run`` of
+  every configuration in signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS, on the
+  files of commit e3d4b3e but for the full-scale bench's vdg_sag_mv, added after it. The array,
+  switch row, driver row, mirror and bias are drawn and extracted (capacitance only) in every
+  transistor bench; the decoder runs from its gate netlist.
+- *The release's sign-off run*: ``make signoff`` of 2026-12-22, started 02:10 UTC, on commit
+  e4c82ac, with only the array drawn, the switches, mirror and bias from their schematics.
+- *The full-scale rerun*: ``signoff sim signoff/moolat.toml fullscale --corner tt,ss,ss_hot,ff``
+  of 2026-12-22, 17:30 UTC, on the files of commit e3d4b3e.
 - *The tenth run*: ``signoff sim`` of inl and step at tt with ``MOOLAT_TOL_SCALE=10`` (every
   tolerance a tenth), 2026-12-21 23:48 UTC, extracted array.
 - *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of
   2026-12-21 23:48 UTC.
-- *The CI run*: ``bash .ci/run`` on a fresh clone of commit dcb6c85, 2026-12-22 from 03:35 UTC:
-  both sign-off runs again, SIGNOFF PASS, with every value of the specification's table equal to
-  the sign-off run's; 1671 s on 8 cores.
-- *The crossing run*: ``make crossings`` of 2026-12-22, 00:33 UTC (section "Crossings").
+- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit
+  e3d4b3e, 2026-12-22 from 17:42 UTC: every configuration SIGNOFF PASS, every value of the
+  specification's tables equal to the sign-off run's; 1073 s on 8 cores.
+- *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
+  benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
+  fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners
+  that the sign-off run leaves out; the whole core extracted.
 
 First round
 -----------
@@ -38,7 +45,7 @@ First round
      - compliance at the four corners, 1.6 V: fs_shift_lsb, unit_rout_gohm at OUT = 0.35 V, and
        the margins m1_margin_mv (V(N) - vdsat1 - 100 mV) and m2_margin_mv (V(S) - V(N) - vdsat2 -
        60 mV), each range.
-     - Sign-off run, high range: fs_shift_lsb 0.101-0.109 LSB (limit 0.5), unit_rout_gohm
+     - The release's sign-off run, high range: fs_shift_lsb 0.101-0.109 LSB (limit 0.5), unit_rout_gohm
        4.64-5.79 GOhm (budget 3.5), m1_margin_mv 24.5-40.7 mV, m2_margin_mv 28.2-67.7 mV. Low range
        (printed beside): fs_shift_low_lsb 0.171-0.202 LSB, unit_rout 16.4-18.6 GOhm, m1_margin_mv
        -13.6 to +0.3 mV: at low range M1 has about 50 mV less Vds and misses vdsat + 100 mV by up to
@@ -49,8 +56,8 @@ First round
      - Every bench that holds the array alters each unit's M1 delvto to the kit's value, read once,
        plus dVt, reads it back and needs exactly 256 units, one per (r, c) (tcl/bench.tcl); on the
        extracted array each M1 is the device with a diffusion on the labelled net xu_RR_CC_n and its
-       gate on VBN. tcltest reads xu_08_09 as (8, 9). Schematic run against sign-off run at tt.
-     - gradient_units = 256 in every bench run of the sign-off, array and crossing runs. Extracted
+       gate on VBN. tcltest reads xu_08_09 as (8, 9). Schematic run against release's sign-off run at tt.
+     - gradient_units = 256 in every bench run of the release's sign-off, array and crossing runs. Extracted
        and schematic INL at tt agree within 1.3e-6 LSB at every code (Latin square, both ranges, and
        the sequential placement at high range; the schematic run's low-range sequential sweep did
        not finish, below). A scratch layout with one unit's M1 drawn at w = 13 um extracted that
@@ -71,7 +78,7 @@ First round
      - Every command bench fails on "Transient op started", an error line or a nodeset on a node
        that does not exist (bench::ngspice); inl prints vbn_shift_uv; step runs each range from its
        own operating point.
-     - No bench of the sign-off run fell back; vbn_shift_uv at most 0.0003 uV (limit 10 uV).
+     - No bench of the release's sign-off run fell back; vbn_shift_uv at most 0.0003 uV (limit 10 uV).
    * - R5
      - Tcl input checks let bad data through.
      - tcltest: sizes 15, 0, 1, 66, 100000, 08, 016, " 016 ", 0x10, "", 1e1, 16.0, words, -16, +16
@@ -87,7 +94,7 @@ First round
      - VBC from a replica of 30 unit currents; step prints vbn_kick_uv, vbc_kick_mv and
        vbc_tau_us (VBC's recovery from the carry's largest kick to 1/e of it), on the extracted
        array.
-     - Sign-off run: vbn_kick_uv 17-103 uV, vbc_kick_mv 0.43-3.2 mV, vbc_tau_us 0.015-0.029 us high
+     - The release's sign-off run: vbn_kick_uv 17-103 uV, vbc_kick_mv 0.43-3.2 mV, vbc_tau_us 0.015-0.029 us high
        and 0.063-0.113 us low (budget 0.3); settle_high 0.066-0.071 us, settle_low 0.174-0.210 us.
        The extracted group tracks (0.8 pF each) make the kicks three to ten times those of the
        first cut's schematic; settling is still about 28 times inside both rows.
@@ -98,7 +105,7 @@ First round
    * - R9
      - dac_unit unreachable from the benches.
      - dac_array.spice includes dac_unit.spice.
-     - Every bench of the sign-off run ran.
+     - Every bench of the release's sign-off run ran.
    * - R10
      - The switch's "in triode" budget can't hold at OUT = 1.2 V.
      - compliance prints s_margin_mv = V(S) - (vdsat1 + 100 mV) - (vdsat2 + 60 mV) - 50 mV at
@@ -108,15 +115,17 @@ First round
      - The cross term was handled by pairing, not by the row order.
      - Switching order is the first row's; tcltest of the running x y residual; inl prints the Latin
        square and the sequential placement side by side.
-     - Residual 367 pitch^2 (1329 in symbol order). Sign-off run: inl_seq_lsb 0.78-1.00 LSB against
+     - Residual 367 pitch^2 (1329 in symbol order). The release's sign-off run: inl_seq_lsb 0.78-1.00 LSB against
        inl_lsb 0.081-0.108 LSB; dnl_seq_lsb 0.44-0.57 against 0.057-0.074 LSB.
    * - R12
      - Run time with a fresh operating point at every code.
      - One .dc sweep a range, each point from the last; inl and inl_mc print newton_per_code.
-     - newton_per_code: inl 76.7-77.1 at tt and ss, 93.5 at ss_hot, 100.7 at ff; inl_mc 25.6-29.8
-       in 49 samples and 437.5 in sample 44 (gmin stepping at every code). The budget of 80 is
-       missed: signoff/pending newton_per_code. The sign-off run took 25 minutes on 8 cores,
-       with the model, sfdr and flow benches.
+     - Sign-off run: newton_per_code 19.6-50.8 (inl) and 17.9-30.9 in all 50 inl_mc samples,
+       within the budget of 80. The release's 76.7-100.7 and the 437.5 of its mismatch sample 44
+       had one cause: under the HSPICE compatibility of signoff's start-up file ngspice solves
+       every point of a .dc sweep as a new operating point from a cold start. The code sweeps now
+       read that file less its ngbehavior line (bench::sweep_init, tests/units.test); inl at tt
+       printed every figure as before to the last digit but one (notes/failures.md).
 
 Second round
 ------------
@@ -150,7 +159,7 @@ Second round
        SYNTH_NETLIST_FILES with every cell don't-touch, so the flow does not synthesise again. The
        flow bench lists the cells the flow added, fails if a gate cell lost its name or type, and
        runs tests/dac_decoder_tb.sv on the flow's final netlist.
-     - Sign-off run: the decoder bench passes on the RTL and the gate netlist (0 of 263,681
+     - The release's sign-off run: the decoder bench passes on the RTL and the gate netlist (0 of 263,681
        vectors each) and the flow bench on the final netlist (decoder_failures 0). The flow added
        292 cells: 3 clkbuf_8 on LE, 30 taps and 259 fill; all 40 gate cells kept their names and
        types (dlxbp_1 latches included).
@@ -158,130 +167,273 @@ Second round
      - The VBC replica carries less than 1 uA at low range.
      - The plan states 30 unit currents (>= 0.9 uA) and a time constant <= 0.3 us; settle_low at
        every corner and at the crossings; vbc_tau_us in step.
-     - vbc_tau_us 0.063-0.113 us at low range (sign-off run); settle_low 0.174-0.210 us.
+     - vbc_tau_us 0.063-0.113 us at low range (release's sign-off run); settle_low 0.174-0.210 us.
    * - case 1
      - No D-to-LE timing was defined, so the flow's setup and hold rows would time nothing.
      - The pin table states setup 5 ns before LE falls, hold 1 ns, LE high 5 ns;
        constraints/dac_decoder.sdc holds them. The flow must time them and fail on an untimed latch
        input.
-     - Sign-off run, flow bench (OpenSTA on the routed decoder with its extracted parasitics,
+     - The release's sign-off run, flow bench (OpenSTA on the routed decoder with its extracted parasitics,
        slow ss_100C_1v60 and fast ff_n40C_1v95 Liberty, 5 % derate): all 20 latches timed,
        untimed_latch_inputs 0 (the bench exits non-zero on any); setup slack 4.51 ns, hold slack
        0.49 ns, LE pulse slack 4.47 ns. A copy with one input's delays removed gave 1 untimed
        input.
 
-Crossings
----------
+Third round
+-----------
 
-The crossing run: the command of ``make crossings`` with ``-j 6``, 2026-12-22, 00:33 UTC, on the
-files of commit 6a420b0 (``signoff sim signoff/crossings.toml ratio compliance step array`` at
-eleven corners that the sign-off run leaves out: fast at low supply, slow at high supply, the
-skewed corners, typical cold and hot, and passives against transistors). The extracted array is in
-every bench. compliance holds the supply at 1.6 V, as its row says, and runs both ranges. Every
-row holds at every crossing and no block stopped working; so no case is listed as pending.
+The third round reviewed the release and the plan for the drawn core. R18, R23, R24 and R26 are
+answered by the drawn core and its runs; R17, R19, R20, R21, R22, R25 and R27 are owed to later
+work and stand in signoff/pending, each under its id.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 24 14 14 10 10
+   :widths: 5 25 8 31 31
+
+   * - id
+     - finding
+     - severity
+     - test or run
+     - result
+   * - R18
+     - The carry is not the slowest step: 0 to 255 at high range settled in 2.63-6.10 us on the
+       release, against 2 us.
+     - high
+     - Rows of the project's own, settle_fs_high <= 2 us and settle_fs_low <= 6 us, the worse of
+       0 to 255 and 255 to 0, one transient a range at every corner on the extracted core, the
+       carry row's band and load (benches/fullscale.tcl). The windows run past the limits and the
+       bench fails if a step has not settled inside its window.
+     - Sign-off run: settle_fs_high 0.090-0.104 us, settle_fs_low 0.156-0.225 us (255 to 0 within
+       0.031 and 0.085 us). error_at_limit_lsb -0.061 to +0.013 LSB at the limit's time.
+   * - R23
+     - The full-scale tail is VBN's: 45 fF from VBN to the group nets, swung 0.7-0.9 V, 31.5 fC;
+       decoupling VBN is no remedy.
+     - high
+     - Both remedies. VBN and VBC run on metal 4 over metal-3 VSS plates, with 0.4 um holes round
+       their via stacks (layout/dac_array.tcl); the array bench prints vbn_group_ff from the
+       extracted netlist. The dump switches' gates swing to VDG, a replica of a dump switch on a
+       unit-source copy (dac_bias), through a driver row (dac_dumpdrive), so a group's S node sits
+       near OUT in both states; the switch bench prints s_swing_mv.
+     - vbn_group_ff 11.54 fF (release 44.8 fF; budget 18 fF, aim 10 fF). s_swing_mv 21-132 mV
+       against about 0.8 V before: 11.54 fF x 0.13 V is under 2 fC into VBN (budget 15.5 fC).
+       vbn_kick_uv on the full-scale steps 50-163 uV (release 660-1730 uV).
+   * - R24
+     - Planted faults stop testing once the blocks are drawn.
+     - medium
+     - The mirror and bias faults patch the drawing script and the netlist alike and are built by
+       ``make build/layout/NAME.gds``, in the block's own configuration, aimed at its own row.
+     - Sign-off run: mirror slip caught by mirror_ratio (4.571 at every corner), bias slip by
+       bias_compliance (5.8-7.1 LSB), array slip by lvs, decoder slip by the decoder bench.
+   * - R26
+     - The run-time budget does not close.
+     - medium
+     - A table of CPU-minutes by bench and corner in the README (doc/cpu_minutes.tcl); CI's wall
+       time on a fresh clone.
+     - Sign-off run: moolat 142.4 CPU-minutes against the release's 178; fullscale 23.3, over the
+       15 that new runs may add (signoff/pending, runtime_fullscale), while the code sweeps took
+       58 off (R12). CI run: 1073 s on 8 cores, within the aim of 30 minutes.
+
+The dump-gate level
+-------------------
+
+The level VDG and the driver row change the architecture, so the change was reviewed in the same
+way: by reading its netlists and benches and by short runs at tt on the schematic core, whose logs
+are not kept; the figures below are those runs' printouts as the review reported them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - V1
+     - VDG sags 0.19-0.23 V at a 255 to 0 step with 1.7 pF on it.
+     - medium
+     - VDG's MOS decoupling raised to about 5 pF.
+     - Full-scale rerun: vdg_sag_mv 84-99 mV at the four corners; both full-scale rows met.
+   * - V2
+     - The sag leaves a carry tail of -0.598 LSB at ss, low range, settling in 0.49 us.
+     - medium
+     - The same decoupling.
+     - Sign-off run: settle_low 0.123-0.202 us at the four corners.
+   * - V3
+     - The full-scale bench's window after 255 to 0 ended before the limit, so a slow step could
+       not be told from a settled one.
+     - high
+     - Windows of 2.5 us (high) and 6.5 us (low) each way; the bench fails on a step that has not
+       settled inside its window.
+     - benches/fullscale.tcl; sign-off run.
+   * - V4
+     - The bias draws more than its IQ share of 4 uA.
+     - low
+     - None: the VDG replica costs 0.8 uA; iq stays at half its limit.
+     - dac_bias bench: 4.81-4.84 uA; iq 7.94 uA at tt (limit 15). signoff/pending,
+       iq_budget_bias.
+   * - V5
+     - A pair's two switches stand off for 0.66-1.43 ns at a transition against the budget of
+       0.2 ns, the driver row's delay.
+     - low
+     - None yet: the S dip it makes is small and both settling rows are met.
+     - Sign-off run: s_dip_mv 8.4-12.8 mV. signoff/pending, both_off_time.
+   * - V6
+     - BT's dump gate is at VDD, not VDG, which the netlist's comment did not say.
+     - low
+     - The comment in spice/dac_switches.spice says so: BT's S sits higher, and BT never reaches
+       OUT.
+     - Reading.
+   * - V7
+     - step's settling figures can be a few nanoseconds, which signoff read as a missing prefix.
+     - low
+     - as_printed for settle_high_us and settle_low_us in signoff/moolat.benches.toml.
+     - Sign-off run.
+   * - V8
+     - VDG starts up in 8.7-9.8 us at low range, a term of a wake from power-down.
+     - low
+     - None here: there is no power-down yet; it enters the wake budget (R22).
+     - signoff/pending, R22.
+   * - V9
+     - The switch bench held the dump gates at VDD and left out the wire loads of OUT and VDG.
+     - medium
+     - The switch bench drives the dump gates from the driver row's stand-in at VDG; moolat.spice
+       carries 30 fF on OUT and 20 fF on VDG.
+     - Sign-off run, switches bench: switches_inl at most 2.9e-6 LSB.
+   * - V10
+     - The documents quoted VBN's coupling from the release.
+     - low
+     - The array bench's figure is quoted.
+     - vbn_group_ff 11.54 fF.
+
+Crossings
+---------
+
+The crossing run takes the ratio, compliance, step and fullscale benches and each drawn block's own
+bench to eleven corners that the sign-off run leaves out, with the core extracted. compliance holds
+the supply at 1.6 V, as its row says, and runs both ranges. Every row holds at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 21 14 14 14 10 10
 
    * - corner
      - process, supply, temperature
      - compliance, LSB (high / low)
-     - settling, us (high / low)
+     - 127 to 128, us (high / low)
+     - full scale, us (high / low)
      - fs_ratio
      - array_inl, LSB
    * - ff_1v6_hot
      - ff, 1.6 V, 70 C, low R and C
-     - 0.109 / 0.184
-     - 0.072 / 0.202
+     - 0.116 / 0.196
+     - 0.042 / 0.218
+     - 0.080 / 0.231
      - 4.0016
      - 0.087
    * - ff_1v6_cold
      - ff, 1.6 V, 0 C, low R and C
-     - 0.118 / 0.220
-     - 0.065 / 0.172
+     - 0.126 / 0.237
+     - 0.025 / 0.149
+     - 0.097 / 0.192
      - 4.0032
      - 0.109
    * - ss_1v98_cold
      - ss, 1.98 V, 0 C, high R and C
-     - 0.107 / 0.202
-     - 0.064 / 0.171
+     - 0.104 / 0.199
+     - 0.051 / 0.107
+     - 0.105 / 0.060
      - 4.0034
      - 0.109
    * - sf_1v6_cold
      - sf, 1.6 V, 0 C
-     - 0.119 / 0.223
-     - 0.065 / 0.170
+     - 0.131 / 0.246
+     - 0.009 / 0.162
+     - 0.093 / 0.207
      - 4.0032
      - 0.109
    * - sf_1v6_hot
      - sf, 1.6 V, 70 C
-     - 0.110 / 0.186
-     - 0.072 / 0.200
+     - 0.120 / 0.203
+     - 0.047 / 0.231
+     - 0.073 / 0.236
      - 4.0016
      - 0.087
    * - fs_1v6_cold
      - fs, 1.6 V, 0 C
-     - 0.105 / 0.199
-     - 0.066 / 0.176
+     - 0.099 / 0.189
+     - 0.051 / 0.108
+     - 0.106 / 0.112
      - 4.0034
      - 0.109
    * - fs_1v6_hot
      - fs, 1.6 V, 70 C
-     - 0.100 / 0.168
-     - 0.071 / 0.211
+     - 0.095 / 0.161
+     - 0.010 / 0.182
+     - 0.098 / 0.217
      - 4.0017
      - 0.087
    * - tt_cold
      - tt, 1.8 V, 0 C
-     - 0.112 / 0.211
-     - 0.067 / 0.161
+     - 0.115 / 0.218
+     - 0.043 / 0.128
+     - 0.103 / 0.159
      - 4.0033
      - 0.109
    * - tt_hot
      - tt, 1.8 V, 70 C
-     - 0.105 / 0.177
-     - 0.071 / 0.194
+     - 0.108 / 0.182
+     - 0.031 / 0.198
+     - 0.091 / 0.218
      - 4.0017
      - 0.087
    * - ss_low_rc
      - ss, 1.6 V, 0 C, low R and C
-     - 0.107 / 0.202
-     - 0.066 / 0.176
+     - 0.104 / 0.199
+     - 0.047 / 0.123
+     - 0.104 / 0.156
      - 4.0033
      - 0.109
    * - ff_high_rc
      - ff, 1.98 V, 70 C, high R and C
-     - 0.109 / 0.184
-     - 0.067 / 0.205
+     - 0.116 / 0.196
+     - 0.033 / 0.202
+     - 0.090 / 0.214
      - 4.0016
      - 0.087
 
-Limits: compliance 0.5 LSB (high range), settling 2 and 6 us, ratio 3.94 to 4.06, array_inl
-0.8 LSB (printed by the array bench, judged here by reading). At the cold corners the low range's
-M1 misses vdsat + 100 mV by up to 14.4 mV (m1_margin_mv, ff_1v6_cold), as at ss; its full scale
-still moves at most 0.223 LSB over 0.35-1.2 V (sf_1v6_cold). The largest kicks are at ff_high_rc:
-vbn_kick_uv 103 uV, vbc_kick_mv 3.2 mV, glitch_fc -380 fC.
+Limits: compliance 0.5 LSB (high range), settling 2 and 6 us for both the carry and the full-scale
+rows, ratio 3.94 to 4.06, array_inl 0.8 LSB. The blocks' own rows held at every crossing:
+switches_inl at most 3.0e-6 LSB, mirror_ratio 3.9992 to 3.9994, bias_compliance 0.153 to 0.187 LSB
+(VDG 1.08 V at sf_1v6_hot to 1.42 V at fs_1v6_cold, 4.80-4.85 uA), dumpdrive_levels at most
+1.3e-5 mV (rise 0.55-0.99 ns, fall 0.20-0.44 ns). At the cold corners the low range's M1 misses
+vdsat + 100 mV by up to 14.4 mV (m1_margin_mv, ff_1v6_cold), as at ss; its full scale still moves
+at most 0.246 LSB over 0.35-1.2 V (sf_1v6_cold). vdg_sag_mv 82-104 mV, s_dip_mv 8.4-14.2 mV,
+glitch_fc -29 to +63 fC, and the full-scale steps' vbn_kick_uv at most 213 uV (sf_1v6_hot). No
+block stopped working, so no case is listed.
 
 The model
 ---------
 
-The model bench runs, at each corner, a block run (the extracted array, the mirror, the bias and
-the switches, every group steered to its own source at 0.6 V and at 0.7 V, gradient applied), the
-model with the currents and conductances of that block run, and the whole DAC on transistors,
-256 codes of both ranges into the TIA load. Sign-off run: inl_error_lsb 0.00019 to 0.00033 LSB
-(limit 0.15); the model's own INL 0.081 to 0.108 LSB against the transistors' 0.081 to 0.108 LSB.
-The sfdr bench runs the block run of each of 50 mismatch samples at tt and the model on a
-full-scale sine of 41 cycles in 4096 updates at 100 kS/s: SFDR 60.5 to 67.5 dBc over both ranges,
-50 of 50 samples at 50 dBc or more. tests/spectrum.test checks the measurement: a spur at -60 dBc
-read within 0.5 dB, two spurs in either order, an ideal 8-bit sine inside the bounds of its
-quantisation, and a record of the wrong length, a cycle count out of range or a NaN rejected.
+The model bench runs, at each corner, a block run (the extracted array, mirror and bias, each
+group through its own schematic dac_switch pair into its own source at 0.6 V and at 0.7 V, since
+the drawn switch row has one OUT; BT dumped, as in the DAC; gradient applied), the model with the
+currents and conductances of that block run, and the whole DAC on transistors, 256 codes of both
+ranges into the TIA load. Sign-off run: inl_error_lsb 0.00019 to 0.00032 LSB (limit 0.15); the
+model's own INL 0.081 to 0.108 LSB against the transistors' 0.081 to 0.108 LSB; fs_rout_mohm 40.2
+to 49.1 MOhm at high range. The sfdr bench runs the block run of each of 50 mismatch samples at tt
+and the model on a full-scale sine of 41 cycles in 4096 updates at 100 kS/s: SFDR 60.7 to 67.5 dBc
+over both ranges, 50 of 50 samples at 50 dBc or more. tests/spectrum.test checks the measurement:
+a spur at -60 dBc read within 0.5 dB, two spurs in either order, an ideal 8-bit sine inside the
+bounds of its quantisation, and a record of the wrong length, a cycle count out of range or a NaN
+rejected.
 
 Planted faults
 --------------
 
 Each is a patch under tests/faults that signoff applies to a copy; its first lines say that it is a
-deliberate test bug. Sign-off run: all four caught.
+deliberate test bug. A patch of a drawn block changes its drawing script and its netlist alike, so
+lvs still matches, and is built by ``make build/layout/NAME.gds``. Sign-off run: all four caught.
 
 .. list-table::
    :header-rows: 1
@@ -292,32 +444,31 @@ deliberate test bug. Sign-off run: all four caught.
      - caught by
    * - mirror_unit_on_range_drain
      - one of the mirror's eight fixed unit-equivalents wired to the range drain
-     - range_ratio (moolat)
-   * - thermometer_one_late
-     - the thermometer's step k turns on at msb > k
-     - decoder bench (moolat)
-   * - drain_on_neighbour_track
-     - one unit's drain drawn onto its neighbour's group track
-     - lvs (dac_array)
+     - mirror_ratio (dac_mirror): 4.571 at every corner, limit 3.94-4.06
    * - bias_mirror_ten_times
      - 280 copies in dac_bias's PMOS mirror where it has 28, so the VBC diode carries ten times its
        current
-     - iq (moolat): 39.0 uA at high range in a run at tt, limit 15 uA. The model's block run under
-       the same patch gave a full-scale output resistance of 1.5 MOhm at high range against
-       43 MOhm, and a full scale of 31.56 uA against 31.25 uA: the cascodes leave saturation and
-       the model takes that from the faulted block.
+     - bias_compliance (dac_bias): 5.8-7.1 LSB, limit 0.5
+   * - drain_on_neighbour_track
+     - one unit's drain drawn onto its neighbour's group track
+     - lvs (dac_array)
+   * - thermometer_one_late
+     - the thermometer's step k turns on at msb > k
+     - decoder bench (moolat): 494,403 disagreeing vectors
 
 Budgets revised
 ---------------
 
-The architecture's budgets were revised from what the first cut measured. Each holds now:
+The architecture's budgets were revised from what the first cut measured; the sign-off run's
+figures:
 
-- VBC time constant <= 0.3 us: vbc_tau_us at most 0.113 us (ff, low range).
+- VBC time constant <= 0.3 us: vbc_tau_us at most 0.142 us (ss, low range).
 - IQ share of the mirror 3 uA: the 24 range unit-equivalents carry 24 x 125 nA to VDD at high
-  range; iq 6.88 uA high against 1.00 uA low.
-- Both switches of a pair off for at most 0.2 ns: 0.04-0.11 ns at tt (first cut, kit netlist,
-  20 fF a line); s_dip_mv, the largest dip of a switched group's S node below both its settled
-  levels, is 6.1-10.8 mV at the four corners.
+  range; iq 7.94 uA high against 1.27 uA low. The bias's share of 4 uA is missed by 0.8 uA, the
+  VDG replica (V4).
+- Both switches of a pair off for at most 0.2 ns: missed with the driver row, 0.66-1.43 ns (V5);
+  s_dip_mv, the largest dip of a switched group's S node below both its settled levels, is
+  8.4-12.8 mV at the four corners.
 - The carry glitch, printed by step as glitch_fc (the integral of the load current's departure
-  from its final value over the first 100 ns): -137 to -380 fC, the charge of the group tracks
-  swinging between OUT and the dump side; the low-range tail is inside settle_low.
+  from its final value over the first 100 ns): -21 to +50 fC, against -137 to -380 fC in the
+  release, whose group nets swung between OUT and the dump side.

@@ -33,6 +33,7 @@ array.png: CELL = dac_array
 array.png: WHAT = 16x16 units in a dummy ring
 switches.png: CELL = dac_switches
 switches.png: WHAT = 20 switch pairs
+switches.png: SPAN = 60
 dumpdrive.png: CELL = dac_dumpdrive
 dumpdrive.png: WHAT = 19 dump-gate drivers
 mirror.png: CELL = dac_mirror
@@ -41,5 +42,5 @@ bias.png: CELL = dac_bias
 bias.png: WHAT = the cascode and dump-gate bias
 
 array.png switches.png dumpdrive.png mirror.png bias.png: %.png: layout.gp layout.py gnuplot $(RUN)/report.json
-	$(PYTHON_EXE) layout.py $(LAYOUT)/$(CELL).gds $(RUN)/report.json $(TABLES) $*
+	$(PYTHON_EXE) layout.py $(LAYOUT)/$(CELL).gds $(RUN)/report.json $(TABLES) $* $(SPAN)
 	$(GNUPLOT) -e "name='$*'; cell='$(CELL)'; what='$(WHAT)'" layout.gp

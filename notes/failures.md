@@ -92,6 +92,15 @@ Each: what failed, its cause, its fix. Newest last.
   72 mV, 25 % less current). Cause: VDG = VBC + the replica's Vgs reached 1.55 V. Fix: VDG has a
   branch of its own, eight more copies of XP1 into the replica on a copy of the unit source,
   1.25-1.37 V.
+- **VDG sagged 0.19-0.23 V at a 255 to 0 step with 1.7 pF on it**, and at ss, low range, the carry
+  left a tail of -0.598 LSB that settled in 0.49 us (review of the dump-gate level, schematic core).
+  Cause: 19 dump gates charged from VDG at once, about 360 fC. Fix: about 5 pF of MOS decoupling;
+  vdg_sag_mv 84-99 mV, settle_low 0.12-0.20 us.
+- **The full-scale bench could not tell a slow 255 to 0 step from a settled one.** Cause: its window
+  after the second update ended before the limit. Fix: windows of 2.5 and 6.5 us each way, and the
+  bench fails on a step that has not settled inside its window.
+- **The switch bench held the dump gates at VDD, and OUT and VDG carried no wire load.** Fix: the dump
+  gates come from the driver row's stand-in at VDG; 30 fF on OUT and 20 fF on VDG in moolat.spice.
 - **Magic's and KLayout's DRC found 122 metal-3 spacing errors around the plate.** Cause: metal 3
   wider than 3 um needs 0.4 um of space. Fix: 0.4 um holes around each strap's via stack.
 - **The driver row's facing gate contacts broke poly.2** (KLayout 19, Magic 76). Cause: the two
