@@ -17,7 +17,7 @@ reference; a replica of 30 unit currents sets the cascode bias VBC, so it follow
 thermometer decoder in SystemVerilog, synthesised to sky130_fd_sc_hd, drives the switches through
 one transparent latch a line (sky130_fd_sc_hd__dlxbp_1), so all switches move together when LE
 rises. The out switches' gates swing between VSS and VDD; the dump switches' gates swing between
-VSS and VDG, the gate voltage of a replica dump switch on a unit-source copy (about 1.12-1.37 V),
+VSS and VDG, the gate voltage of a replica dump switch on a unit-source copy (1.12-1.37 V at the four corners),
 through a row of 19 inverters supplied from VDG (dac_dumpdrive). A dumped group's drains then sit
 near OUT, and a full-scale step moves them by at most 0.13 V, so little charge couples into VBN.
 
@@ -30,7 +30,8 @@ Figures here name the run that made them:
 
 - *The sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC, ``signoff run`` of
   every configuration in signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS, on the
-  files of commit e3d4b3e but for the full-scale bench's vdg_sag_mv, added after it.
+  files of commit e3d4b3e but for the full-scale bench's vdg_sag_mv, added after it. CI on a
+  fresh clone of e3d4b3e (2026-12-22, 17:42 UTC) gave every value of its tables again.
 - *The full-scale rerun*: ``signoff sim signoff/moolat.toml fullscale`` at the four corners,
   2026-12-22, 17:30 UTC, on the files of commit e3d4b3e; it printed every figure of the sign-off
   run again, and vdg_sag_mv.
