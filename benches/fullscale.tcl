@@ -42,8 +42,9 @@ bench::main {
         }
         # VDG's largest departure from its level before the first update, both steps
         set vdg [dict get $cols xdut.vdg]
+        set level [lindex $vdg 0]
         set sag 0.0
-        foreach t $time g $vdg { if {$t >= $t0} { set sag [expr {max($sag, abs($g - [lindex $vdg 0]))}] } }
+        foreach t $time g $vdg { if {$t >= $t0} { set sag [expr {max($sag, abs($g - $level))}] } }
         set error [expr {([at $time $sunk [expr {$t0 + [dict get $limit $range]}]] - $fin) / $lsb}]
         dict set out $range [dict create settle [expr {1e6 * max($up, $down)}] up [expr {1e6 * $up}] \
             down [expr {1e6 * $down}] error $error kn [expr {1e6 * $kn}] kc [expr {1e3 * $kc}] \

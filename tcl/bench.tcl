@@ -410,10 +410,11 @@ proc bench::sweep_init {} {
     set dir [file join [bench::env SIGNOFF_DIR] sweep_init]
     file mkdir $dir
     set lines [split [bench::slurp [file join [bench::env SPICE_USERINIT_DIR] .spiceinit]] \n]
-    if {![llength [lsearch -all -regexp $lines {^set ngbehavior=}]]} {
+    set kept [lsearch -all -inline -not -regexp $lines {^set ngbehavior=}]
+    if {[llength $kept] == [llength $lines]} {
         error "bench: signoff's start-up file sets no ngbehavior: the code sweeps' copy is not needed"
     }
-    bench::write [file join $dir .spiceinit] [join [lsearch -all -inline -not -regexp $lines {^set ngbehavior=}] \n]
+    bench::write [file join $dir .spiceinit] [join $kept \n]
     return $dir
 }
 

@@ -105,7 +105,8 @@ test settle-band {half the band takes longer: 0.875} -body {
 proc sweep_init {case} {
     set ::env(SPICE_USERINIT_DIR) [file join $::root tests cases $case]
     set ::env(SIGNOFF_DIR) [makeDirectory sweep_init_run]
-    if {[catch {bench::slurp [file join [bench::sweep_init] .spiceinit]} m]} { return $m }
+    catch {bench::slurp [file join [bench::sweep_init] .spiceinit]} m
+    unset ::env(SPICE_USERINIT_DIR) ::env(SIGNOFF_DIR)
     return $m
 }
 
