@@ -47,9 +47,10 @@ bench::main {
         dict set res $range [linearity::extract [transfer $current] 8]
         dict set res $range unit $unit
     }
+    # inl_lsb keeps one name for both ranges: the array_inl row reads it
     foreach range {high low} { bench::figure inl_lsb [dict get $res $range max_inl] }
-    foreach range {high low} { bench::figure dnl_lsb [dict get $res $range max_dnl] }
-    foreach range {high low} { bench::figure unit_na [expr {1e9 * [dict get $res $range unit]}] }
+    foreach range {high low} { bench::figure dnl_lsb_$range [dict get $res $range max_dnl] }
+    foreach range {high low} { bench::figure unit_na_$range [expr {1e9 * [dict get $res $range unit]}] }
     set coupling [bench::coupling [bench::slurp [bench::env SIGNOFF_NETLIST]] dac_array vbn $groups]
     bench::figure vbn_group_ff [expr {1e15 * $coupling}]
     bench::figure gradient_units $units %d

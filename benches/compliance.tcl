@@ -69,7 +69,7 @@ bench::main {
     bench::figure fs_shift_lsb [dict get $out high shift]
     bench::figure fs_shift_low_lsb [dict get $out low shift]
     foreach {figure key} {unit_rout_gohm rout m1_margin_mv m1 m2_margin_mv m2 s_margin_mv sm} {
-        foreach range {high low} { bench::figure $figure [dict get $out $range $key] }
+        foreach range {high low} { bench::figure ${figure}_$range [dict get $out $range $key] }
     }
     bench::figure gradient_units [dict size [bench::units]] %d
 }

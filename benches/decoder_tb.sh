@@ -1,6 +1,4 @@
-# sourced by benches/decoder.sh and benches/flow.sh, which give die
-# decoder_tb DIR NAME IVERILOG_ARGS...: tests/dac_decoder_tb.sv on one netlist; sets count to its
-# disagreeing vectors
+# die comes from the scripts that source this file, benches/decoder.sh and benches/flow.sh
 decoder_tb() {
     local dir=$1 name=$2; shift 2
     iverilog -g2012 -o "$dir/$name.vvp" "$@" >"$dir/$name.compile.log" 2>&1 \
@@ -14,5 +12,6 @@ decoder_tb() {
     set -- $line
     [ "$6" -gt 0 ] || die "the $name bench ran no vectors"
     echo "$name: $2 disagreeing vectors of $6"
+    # disagreeing vectors, for the caller
     count=$2
 }

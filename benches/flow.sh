@@ -27,12 +27,12 @@ for f in 6_final.odb 6_final.gds 6_final.spef 6_final.v 6_final_pwr.v; do
 done
 [ -s "$netlist" ] || die "the flow left no gate netlist"
 
-# timing: OpenSTA on the routed design and its extracted parasitics, with the SDC the flow
-# ran (constraints/dac_decoder.sdc and the 5% derate), each latch input at each corner.
-# A D that changes while LE is high passes through and OpenSTA books it as time borrowed,
-# slack 0: flow/sta.tcl adds the borrow left (max time borrow - actual time borrow), so
-# setup is the margin to LE falling less the latch's setup time. Hold is the slack of D
-# against LE falling. Each figure is the worst over D rising and falling and both corners.
+# timing: OpenSTA on the routed design and its extracted parasitics, with the SDC that the flow ran
+# (constraints/dac_decoder.sdc and the 5% derate), each latch input at each corner
+# a D that changes while LE is high passes through, and OpenSTA books it as time borrowed with
+# slack 0, so flow/sta.tcl adds the borrow left (max time borrow - actual time borrow) and setup is
+# the margin to LE falling less the latch's setup time; hold is the slack of D against LE falling,
+# and each figure the worst over D rising and falling and both corners
 FLOW_RESULTS=$results FLOW_SDC=$work/dac_decoder.sdc \
     openroad -no_init -exit flow/sta.tcl >"$work/sta.log" 2>&1 || die "OpenSTA failed, see $work/sta.log"
 grep '^sta: ' "$work/sta.log" | grep -v '^sta: untimed [0-9]' || true

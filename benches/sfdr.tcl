@@ -64,6 +64,6 @@ bench::main {
         if {[dict get $r sfdr_dbc] < 50} { set pass 0 }
     }
     bench::figure pass $pass %d
-    foreach range {high low} { bench::figure sfdr_dbc [dict get $res $range sfdr_dbc] %.2f }
-    foreach range {high low} { bench::figure spur_bin [dict get $res $range spur_bin] %d }
+    foreach range {high low} { bench::figure sfdr_dbc_$range [dict get $res $range sfdr_dbc] %.2f }
+    foreach range {high low} { bench::figure spur_bin_$range [dict get $res $range spur_bin] %d }
 }

@@ -62,7 +62,7 @@ bench::main {
     bench::figure settle_high_us [dict get $out high settle]
     bench::figure settle_low_us [dict get $out low settle]
     foreach {figure key} {vbn_kick_uv kn vbc_kick_mv kc vbc_tau_us tau s_dip_mv sdip glitch_fc glitch} {
-        foreach range {high low} { bench::figure $figure [dict get $out $range $key] }
+        foreach range {high low} { bench::figure ${figure}_$range [dict get $out $range $key] }
     }
     bench::figure gradient_units [dict size [bench::units]] %d
 }

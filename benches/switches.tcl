@@ -65,10 +65,12 @@ bench::main {
         dict set r newton [expr {($total - $before) / 256.0}]
         dict set result $range $r
     }
-    foreach {name key scale format} {inl_lsb max_inl 1 %.3g dnl_lsb max_dnl 1 %.3g lsb_na lsb 1e9 %.6g
-            zero_pa zero 1e12 %.4g s_drop_mv drop 1e3 %.3f s_swing_mv swing 1e3 %.1f newton_per_code newton 1 %.1f} {
+    # inl_lsb keeps one name for both ranges: the switches_inl row reads it
+    foreach range {high low} { bench::figure inl_lsb [dict get $result $range max_inl] %.3g }
+    foreach {name key scale format} {dnl_lsb max_dnl 1 %.3g lsb_na lsb 1e9 %.6g zero_pa zero 1e12 %.4g
+            s_drop_mv drop 1e3 %.3f s_swing_mv swing 1e3 %.1f newton_per_code newton 1 %.1f} {
         foreach range {high low} {
-            bench::figure $name [expr {$scale * [dict get $result $range $key]}] $format
+            bench::figure ${name}_$range [expr {$scale * [dict get $result $range $key]}] $format
         }
     }
 }

@@ -1,9 +1,9 @@
-# FLOW_NETLIST, FLOW_SDC and FLOW_DIR come from flow/run.sh
 export DESIGN_NAME = dac_decoder
 export DESIGN_NICKNAME = dac_decoder
 export PLATFORM = sky130hd
 
-# the gate netlist of synth/dac_decoder.tcl, not synthesised again (design review R15)
+# the gate netlist of synth/dac_decoder.tcl, not synthesised again (design review R15); FLOW_NETLIST,
+# FLOW_SDC and FLOW_DIR come from flow/run.sh
 export SYNTH_NETLIST_FILES = $(FLOW_NETLIST)
 export SDC_FILE = $(FLOW_SDC)
 export POST_SYNTH_TCL = $(FLOW_DIR)/dont_touch.tcl

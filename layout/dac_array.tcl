@@ -105,9 +105,9 @@ for {set row 0} {$row < $sites} {incr row} {
     }
 }
 
-# VBN and VBC straps on metal 4 over a metal-3 VSS plate, which shields them from the group tracks
-# crossing below: on metal 3 the crossings gave 45 fF from VBN to the group nets, whose charge at a
-# full-scale step decays with VBN's time constant of about 4 us
+# VBN and VBC straps on metal 4 over a metal-3 VSS plate, to shield them from the group tracks below;
+# on metal 3 the crossings gave 45 fF from VBN to the group nets, whose charge at a full-scale step
+# decays with VBN's time constant of about 4 us
 set plate_top [expr {$n * $pitch_y + $pitch_y - 6.8}]
 foreach x $shields plate [list [list [lindex $shields 0] [expr {$left + 2.5}]] \
         [list [expr {$right - 2.5}] [expr {[lindex $shields 1] + 0.4}]]] {

@@ -18,8 +18,8 @@ set diode [expr {$mirror_first + $copies / 2}]
 set row_left -1.97
 set row_right [expr {($sites - 1) * $pitch + 1.97}]
 
-# gate contacts on top, so that the nmos drains drop freely onto the DR bar below them. The
-# capacitor's gate contacts face the row, where VDG runs.
+# gate contacts on top, so that the nmos drains drop freely onto the DR bar below them, and the
+# capacitor's towards the row, where VDG runs
 device dac_bias_pmos 2 2 {topc 1 botc 0} pfet
 device dac_bias_replica 12 6 {topc 1 botc 0}
 device dac_bias_diode 2 3 {topc 1 botc 0}
@@ -78,8 +78,8 @@ rect metal1 [expr {$xd + 1.53}] 1.85 [expr {$xd + 1.76}] [expr {$yd - 1.0}]
 via via1 [expr {$xd + 1.515}] 1.9 [expr {$xd + 1.775}] 2.16
 rect metal2 [expr {$xd + 1.395}] 0.3 [expr {$xd + 1.895}] 2.21
 
-# dump-gate level left of XR1: three of XC, each with a tap on its right, then XY and XRD.
-# The other three of XC stand right of XD, where the row has nothing above it.
+# dump-gate level left of XR1: three of XC, each with a tap on its right, then XY and XRD
+# the other three of XC right of XD, where the row has nothing above it
 set xrd [expr {$xr - 6.2}]
 set xy [expr {$xr - 12.5}]
 set yc 7.6
@@ -133,9 +133,9 @@ rect metal1 [expr {$xy + 2.98}] [expr {$yr + 5.8}] [expr {$xy + 3.26}] [expr {$y
 via via1 [expr {$xy + 3.015}] [expr {$yd + 1.02}] [expr {$xy + 3.275}] [expr {$yd + 1.28}]
 rect metal2 [expr {$xy + 3.0}] [expr {$yd + 1.0}] [expr {$xrd + 1.6}] [expr {$yd + 1.3}]
 
-# XRD: even strips are VDG down to the line, odd strips Y up to XY. The generator puts the gate
-# contacts of even fingers at the bottom and of odd fingers at the top: both rows join a bar on
-# the left that drops onto VDG.
+# XRD: even strips VDG down to the line, odd strips Y up to XY
+# the generator puts the gate contacts of even fingers at the bottom and of odd fingers at the top,
+# so both rows join a bar on the left that drops onto VDG
 for {set i 0} {$i <= 8} {incr i} {
     set xs [expr {$xrd - 1.96 + $i * 0.49}]
     strip_via $xs $yd

@@ -1,7 +1,7 @@
 source layout/procs.tcl
 
-# lengths in um. Each inverter is a column at x, the nmos centred on y = 0 and the pmos on
-# y = pmos_y, their gate contacts facing each other; source strips at x - 0.245, drains at x + 0.245.
+# lengths in um, one inverter a column at x: the nmos centred on y = 0 and the pmos on y = pmos_y,
+# gate contacts facing each other, source strips at x - 0.245 and drains at x + 0.245
 set lines 19
 set pitch 1.6
 set pmos_w 2.52

@@ -3,9 +3,10 @@ source layout/dac_unit.tcl
 set pitch_x 7.2
 set pitch_y 25.7
 
-# drain of each unit-equivalent, rows from the bottom. The eight on IREF sit one in each column and
-# two in each row, point-symmetric, with no x y moment, so they share the 24's centroid and second
-# moments. IREF sites are named xm_00 upwards in reading order, then RX sites.
+# drain of each unit-equivalent, rows from the bottom
+# the eight on IREF sit one in each column and two in each row, point-symmetric with no x y moment,
+# so that they share the 24's centroid and second moments; IREF sites are named from xm_00 in
+# reading order, then the RX sites
 set drains {
     {RX   IREF RX   RX   RX   IREF RX   RX  }
     {RX   RX   RX   IREF RX   RX   RX   IREF}

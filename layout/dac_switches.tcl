@@ -1,7 +1,7 @@
 source layout/procs.tcl
 
-# lengths in um, devices centred on y = 0 with W along y. At l 0.2 the generator's fingers are 0.49
-# apart, and a device of nf fingers is 0.78 + (nf - 1) * 0.49 wide.
+# lengths in um, devices centred on y = 0 with W along y; at l 0.2 the generator's fingers are 0.49
+# apart, and a device of nf fingers is 0.78 + (nf - 1) * 0.49 wide
 set pitch 0.49
 set south -2.0
 set tap_y0 1.0
@@ -30,8 +30,8 @@ foreach units {1 2 4 8 16} {
 proc half_width {units} { return [expr {0.39 + ($units - 1) * 0.245}] }
 
 # under 0.26 um of length the generator puts the gate contacts of even fingers at the bottom and
-# those of odd fingers at the top, and a single finger gets both. Metal-1 straps join them to a bar
-# on the given side, which runs down to the gate pin.
+# those of odd fingers at the top, and a single finger gets both, so metal-1 straps join them to a
+# bar on the given side that runs down to the gate pin
 proc gate {xc units side bottom top} {
     global bar_w bar_gap pitch
     set hw [half_width $units]

@@ -1,7 +1,7 @@
 source layout/procs.tcl
 
-# lengths in um; the unit's origin is the centre of its source M1. Its drain stub crosses the
-# array's channel of 16 group tracks above the cascode.
+# lengths in um, origin at the centre of the source M1; the drain stub crosses the array's channel
+# of 16 group tracks above the cascode
 set track_y0 10.4
 set track_step 0.5
 set track_w 0.28

@@ -15,7 +15,7 @@ module dac_decoder (
   assign msb = d[7:4];
   assign lsb = d[3:0];
 
-  // sw_d[k-1] = 1 when msb >= k, k = 1..15; then the binary bits.
+  // thermometer, sw_d[k-1] = 1 when msb >= k (k = 1..15), then the binary bits
   always_comb begin
     for (int k = 1; k <= 15; k++) begin
       sw_d[k-1] = (msb >= 4'(k));
@@ -32,11 +32,12 @@ module dac_decoder (
     end
   end
 
-  // each latch and its complement become one sky130_fd_sc_hd__dlxbp_1 (Q, Q_N), so a pair's skew
-  // stays inside one cell. The crossing is not make-before-break: in the kit netlist at tt, 1.8 V,
-  // 20 fF a line, a falling sw crosses its sw_n at 0.50 V with both below 0.9 V for about 0.11 ns, a
-  // rising one at 0.76 V for about 0.04 ns. At the largest segment current, 2 uA, 0.2 ns with both off
-  // takes about 0.4 fC from the cascode node, against 250 fC for one LSB over the 2 us settling time.
+  // each latch and its complement become one sky130_fd_sc_hd__dlxbp_1 (Q, Q_N), so that a pair's
+  // skew stays inside one cell
+  // the crossing is not make-before-break: in the kit netlist (tt, 1.8 V, 20 fF a line) a falling sw
+  // crosses its sw_n at 0.50 V with both below 0.9 V for about 0.11 ns, a rising one at 0.76 V for
+  // about 0.04 ns; at the largest segment current (2 uA) 0.2 ns with both off takes about 0.4 fC
+  // from the cascode node, against 250 fC for one LSB over the 2 us settling time
   assign sw_n  = ~sw;
   assign rng_n = ~rng;
 

@@ -1,9 +1,9 @@
 .subckt dac_dumpdrive SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 SW12 SW13 SW14 SW15 SW16 SW17 SW18
 + DG0 DG1 DG2 DG3 DG4 DG5 DG6 DG7 DG8 DG9 DG10 DG11 DG12 DG13 DG14 DG15 DG16 DG17 DG18 VDG VSS
-* each dump gate is the inverse of its out gate, driven between VSS and VDG; the pmos well is on VDG.
-* L 0.2: at L 0.15 and W <= 0.84 um the kit's ff corner gives a negative Eta0. The pmos is 2.52 um
-* because its Vgs is only VDG (1.0-1.37 V): at 0.84 um a dump gate rose in 1.1 ns at tt and 5.3 ns
-* at VDG = 1.0 V, and a pair's two switches stood off that long.
+* inverters supplied from VDG, their pmos wells on VDG rather than VDD
+* L 0.2 because at L 0.15 and W <= 0.84 um the kit's ff corner gives a negative Eta0
+* pmos 2.52 um because its Vgs is only VDG (1.0-1.37 V); at 0.84 um a dump gate rose in 1.1 ns at tt
+* and 5.3 ns at VDG = 1.0 V, and a pair's two switches stood off that long
 XN0 DG0 SW0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP0 DG0 SW0 VDG VDG sky130_fd_pr__pfet_01v8 w=2.52 l=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XN1 DG1 SW1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

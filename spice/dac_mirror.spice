@@ -1,20 +1,20 @@
 .include "dac_unit.spice"
 .subckt dac_mirror IREF VBN VBC RNG RNG_N VDD VSS
-* join of IREF and VBN: one square of metal 1, about 0.1 Ohm, carrying no DC current; it keeps the
-* pin and the array's VBN strap two nets for layout and LVS
+* join of IREF and VBN, one square of metal 1 (about 0.1 Ohm, no DC current), to keep the pin and
+* the array's VBN strap two nets for layout and LVS
 RJ IREF VBN sky130_fd_pr__res_generic_m1 w=0.5 l=0.5
-* range steering at the drains of 24 unit-equivalents, as the array's switches steer a group: every
-* unit-equivalent always conducts at the same Vds, and no gate of the mirror hangs on a switch.
-* Switching their gates instead left a MOSFET with no current on VBN, where ngspice's Newton took
-* 70-400 iterations a DC point.
-* XSR: into the diode at low range (0.75 uA, Vgs >= 1 V, drop under 1 mV at the cascodes' drains);
-* XSV: to VDD at high range (3 uA, saturated, as a dump switch). L 0.2: at L 0.15 and W <= 1 um the
-* kit's ff corner gives a negative Eta0
+* range steering at the drains of 24 unit-equivalents, as the array's switches steer a group, so
+* that every unit-equivalent always conducts at the same Vds and no mirror gate hangs on a switch;
+* switched gates left a MOSFET with no current on VBN, where ngspice's Newton took 70-400 iterations
+* a DC point
+* L 0.2 because at L 0.15 and W <= 1 um the kit's ff corner gives a negative Eta0
+* XSR into the diode at low range: 0.75 uA, Vgs >= 1 V, drop under 1 mV at the cascodes' drains
 XSR IREF RNG_N RX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XSV to VDD at high range: 3 uA, saturated, as a dump switch
 XSV VDD RNG RX VSS sky130_fd_pr__nfet_01v8 w=1 l=0.2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the diode, taken at the cascodes' drains (wide swing), so each unit-equivalent's XM1 sees the
-* array's Vds: 8 unit-equivalents, I_unit = IREF/8 at high range, IREF/32 at low. Each is its own
-* instance of the array's unit, for its own mismatch draw.
+* diode of 8 unit-equivalents (I_unit = IREF/8 at high range, IREF/32 at low), taken at the
+* cascodes' drains (wide swing) so that each XM1 sees the array's Vds; each its own instance of the
+* array's unit, for its own mismatch draw
 xm_00 IREF VBN VBC VSS dac_unit
 xm_01 IREF VBN VBC VSS dac_unit
 xm_02 IREF VBN VBC VSS dac_unit

@@ -23,7 +23,7 @@ xsw_b3 OUT DUMP B3 SW18 SW_N18 VSS dac_switch units=8
 xsw_b2 OUT DUMP B2 SW17 SW_N17 VSS dac_switch units=4
 xsw_b1 OUT DUMP B1 SW16 SW_N16 VSS dac_switch units=2
 xsw_b0 OUT DUMP B0 SW15 SW_N15 VSS dac_switch units=1
-* BT is always dumped, so its unit carries current as the others do. Its dump gate is at VDD, not
-* VDG, so its S sits higher than a dumped group's; BT never reaches OUT
+* BT always dumped, so that its unit carries current as the others do; its dump gate is at VDD, not
+* VDG, which puts its S above a dumped group's, and BT never reaches OUT
 xsw_bt OUT DUMP BT VSS VDD VSS dac_switch units=1
 .ends dac_switches

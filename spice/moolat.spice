@@ -22,9 +22,10 @@ xsw OUT DUMP T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B3 B2 B1 B0 BT
 xdrv sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18
 + dg0 dg1 dg2 dg3 dg4 dg5 dg6 dg7 dg8 dg9 dg10 dg11 dg12 dg13 dg14 dg15 dg16 dg17 dg18
 + VDG VSS dac_dumpdrive
-* wire loads of the undrawn top level, about 0.1 fF/um of metal 2: each switch line about 100 um from
-* the decoder to the switch row, each dump gate 50 um from the driver row beside it. The drawn blocks'
-* nets carry their extracted capacitance instead. The latches' Q_N outputs drive nothing.
+* wire loads of the undrawn top level at about 0.1 fF/um of metal 2, each switch line about 100 um
+* from the decoder to the switch row and each dump gate 50 um from the driver row beside it; the
+* drawn blocks' nets carry their extracted capacitance instead, and the latches' Q_N outputs drive
+* nothing
 csw0 sw0 VSS 10f
 csw1 sw1 VSS 10f
 csw2 sw2 VSS 10f

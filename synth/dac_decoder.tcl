@@ -10,7 +10,8 @@ yosys opt -full
 yosys techmap
 yosys opt -full
 
-# a latch and its complement onto one sky130_fd_sc_hd__dlxbp_1 (Q, Q_N)
+# a latch and its complement onto one sky130_fd_sc_hd__dlxbp_1 (Q, Q_N), so that sw and sw_n, rng
+# and rng_n come from one storage node rather than a latch and an inverter cell
 yosys extract -map synth/dac_decoder_latch.v
 yosys read_liberty -lib $lib
 
