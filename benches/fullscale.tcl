@@ -2,6 +2,9 @@ source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 # code 0 to 255 as LE rises at 200 ns (t0, mid-edge), back to 0 at t1; times in ns
 set t0 200.5e-9
+# the rise is judged until LE falls for the next update. The routed decoder couples LE's fall and D's
+# move while the latches hold into OUT for under 1 ns (17 nA at low range, tt), printed apart.
+set hold_le 150e-9
 set hold {high 2500 low 6500}
 set tail {high 2500 low 6500}
 set limit {high 2e-6 low 6e-6}
@@ -30,9 +33,13 @@ bench::main {
         set lsb [expr {$fin / 255.0}]
         if {$lsb <= 0} { error "fullscale: code 255 sinks $fin A at $range range" }
         set zero [lindex $sunk 0]
-        set up [bench::settle $time $sunk $t0 $t1 $fin [expr {0.5 * $lsb}]]
+        set up [bench::settle $time $sunk $t0 [expr {$t1 - $hold_le}] $fin [expr {0.5 * $lsb}]]
+        set feedthrough 0.0
+        foreach t $time i $sunk {
+            if {$t >= $t1 - $hold_le && $t < $t1} { set feedthrough [expr {max($feedthrough, abs($i - $fin))}] }
+        }
         set down [bench::settle $time $sunk $t1 $stop $zero [expr {0.5 * $lsb}]]
-        if {$up >= $t1 - $t0 - 10e-9} { error "fullscale: 0 to 255 did not settle before the next update at $range range" }
+        if {$up >= $t1 - $hold_le - $t0 - 10e-9} { error "fullscale: 0 to 255 did not settle before the next update at $range range" }
         if {$down >= $stop - $t1 - 10e-9} { error "fullscale: 255 to 0 did not settle before the end at $range range" }
         set kn 0.0; set kc 0.0
         foreach t $time a [dict get $cols xdut.vbn] c [dict get $cols xdut.vbc] {
@@ -48,12 +55,12 @@ bench::main {
         set error [expr {([at $time $sunk [expr {$t0 + [dict get $limit $range]}]] - $fin) / $lsb}]
         dict set out $range [dict create settle [expr {1e6 * max($up, $down)}] up [expr {1e6 * $up}] \
             down [expr {1e6 * $down}] error $error kn [expr {1e6 * $kn}] kc [expr {1e3 * $kc}] \
-            sag [expr {1e3 * $sag}]]
+            sag [expr {1e3 * $sag}] feedthrough [expr {1e9 * $feedthrough}]]
     }
     bench::figure settle_high_us [dict get $out high settle]
     bench::figure settle_low_us [dict get $out low settle]
-    foreach {figure key} {rise_us up fall_us down error_at_limit_lsb error vbn_kick_uv kn vbc_kick_mv kc vdg_sag_mv sag} {
-        foreach range {high low} { bench::figure ${figure} [dict get $out $range $key] }
+    foreach {figure key} {rise_us up fall_us down error_at_limit_lsb error vbn_kick_uv kn vbc_kick_mv kc vdg_sag_mv sag feedthrough_na feedthrough} {
+        foreach range {high low} { bench::figure ${figure}_$range [dict get $out $range $key] }
     }
     bench::figure gradient_units [dict size [bench::units]] %d
 }

@@ -35,27 +35,30 @@ bench::main {
         }
     }
 
-    # the stand-in against the transistor decoder, one operating point a code and range
+    # the stand-in against the transistor decoder, one operating point each a code and range, both
+    # at the decoder's gmin, which moves full scale by about 0.003 LSB from the sweep's
     set delta 0.0
+    set probe [list op "let i = -vload#branch" "print i"]
     foreach range {high low} level {1 0} {
         foreach code {0 127 128 255} {
-            set log [bench::decoder_op decoder_${range}_$code $code $level \
-                [list "let i = -vload#branch" "echo figure i \$&i"]]
-            set i [lindex [bench::echoed $log i] 0]
-            set stand_in [lindex [dict get $res latin $range i] $code]
+            set log [bench::decoder_deck decoder_${range}_$code dc $code $level [list [bench::tia_load]] $probe]
+            set i [bench::printed $log i]
+            set log [bench::decoder_deck stand_in_${range}_$code dc $code $level [list [bench::tia_load]] $probe stand-in]
+            set stand_in [bench::printed $log i]
             set delta [expr {max($delta, abs($i - $stand_in) / [dict get $res latin $range lsb])}]
         }
     }
 
+    # inl_lsb and dnl_lsb keep one name for both ranges: the inl and dnl rows read them
     foreach range {high low} { bench::figure inl_lsb [dict get $res latin $range inl] }
     foreach range {high low} { bench::figure dnl_lsb [dict get $res latin $range dnl] }
-    foreach range {high low} { bench::figure inl_seq_lsb [dict get $res seq $range inl] }
-    foreach range {high low} { bench::figure dnl_seq_lsb [dict get $res seq $range dnl] }
+    foreach range {high low} { bench::figure inl_seq_lsb_$range [dict get $res seq $range inl] }
+    foreach range {high low} { bench::figure dnl_seq_lsb_$range [dict get $res seq $range dnl] }
     foreach range {high low} {
         set vbn [dict get $res latin $range vbn]
-        bench::figure vbn_shift_uv [expr {1e6 * ([tcl::mathfunc::max {*}$vbn] - [tcl::mathfunc::min {*}$vbn])}]
+        bench::figure vbn_shift_uv_$range [expr {1e6 * ([tcl::mathfunc::max {*}$vbn] - [tcl::mathfunc::min {*}$vbn])}]
     }
-    foreach range {high low} { bench::figure lsb_na [expr {1e9 * [dict get $res latin $range lsb]}] }
+    foreach range {high low} { bench::figure lsb_na_$range [expr {1e9 * [dict get $res latin $range lsb]}] }
     bench::figure decoder_delta_lsb $delta
     bench::figure newton_per_code $newton %.1f
     bench::figure gradient_units $units %d

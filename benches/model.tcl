@@ -39,9 +39,11 @@ bench::main {
         dict set res $range transistors $t
     }
     bench::figure inl_error_lsb $error
-    foreach range {high low} { bench::figure inl_lsb [dict get $res $range model max_inl] }
-    foreach range {high low} { bench::figure dnl_lsb [dict get $res $range model max_dnl] }
-    foreach range {high low} { bench::figure transistor_inl_lsb [dict get $res $range transistors max_inl] }
+    foreach range {high low} {
+        bench::figure inl_lsb_$range [dict get $res $range model max_inl]
+        bench::figure dnl_lsb_$range [dict get $res $range model max_dnl]
+        bench::figure transistor_inl_lsb_$range [dict get $res $range transistors max_inl]
+    }
     # full scale: its current at 0.6 V and its output resistance, from the block run
     foreach range {high low} {
         set i 0.0; set g 0.0
@@ -50,8 +52,8 @@ bench::main {
             set i [expr {$i + [dict get $ig i]}]
             set g [expr {$g + [dict get $ig g]}]
         }
-        bench::figure fs_ua [expr {1e6 * $i}]
-        bench::figure fs_rout_mohm [expr {1e-6 / $g}]
+        bench::figure fs_ua_$range [expr {1e6 * $i}]
+        bench::figure fs_rout_mohm_$range [expr {1e-6 / $g}]
     }
     bench::figure gradient_units $units %d
 }

@@ -116,7 +116,7 @@ proc bench::decoder_stand_in {} {
     variable decoder_pins
     set hi {(v(%s) > 0.5*v(VDD))}
     set msb [join [lmap b {4 5 6 7} {format "%d*[format $hi d$b]" [expr {1 << ($b - 4)}]}] " + "]
-    set lines [list ".subckt dac_decoder d7 d6 d5 d4 d3 d2 d1 d0 range_i le $decoder_pins VDD VSS" \
+    set lines [list ".subckt dac_decoder D7 D6 D5 D4 D3 D2 D1 D0 RANGE_I LE [string toupper $decoder_pins] VDD VSS" \
         "bmsb msb VSS v = $msb"]
     for {set k 0} {$k < 15} {incr k} {
         lappend lines "bsw$k sw$k VSS v = v(msb) > [expr {$k + 0.5}] ? v(VDD) : 0" \
@@ -172,13 +172,23 @@ variable bench::cell_logic {
     or3_1   {3 {$a || $b || $c}}
     a21o_1  {3 {($a && $b) || $c}}
     o21a_1  {3 {($a || $b) && $c}}
+    clkbuf_8 {1 {$a}}
     dlxbp_1 {2 {$a}}
 }
 
-# the storage nodes of a transparent dlxbp_1 holding q
-proc bench::latch_nodes {q} {
-    set d [expr {!$q}]
-    return [list a_27_47# 0 a_193_47# 1 a_299_47# $d a_560_47# $q a_716_21# $d a_1124_47# $q]
+# the inner nodes of a cell driving y: a transparent dlxbp_1's storage, the first stage of a
+# buffer or of a gate with an output inverter
+proc bench::inner_nodes {cell y} {
+    set n [expr {!$y}]
+    switch $cell {
+        dlxbp_1 { return [list a_27_47# 0 a_193_47# 1 a_299_47# $n a_560_47# $y a_716_21# $n a_1124_47# $y] }
+        clkbuf_8 { return [list a_110_47# $n] }
+        and3_1 { return [list a_27_47# $n] }
+        or3_1 { return [list a_29_53# $n] }
+        a21o_1 { return [list a_81_21# $n] }
+        o21a_1 { return [list a_79_21# $n] }
+    }
+    return {}
 }
 
 proc bench::decoder_levels {text code range} {
@@ -205,10 +215,10 @@ proc bench::decoder_levels {text code range} {
             if {$cell eq "dlxbp_1"} {
                 dict set level [lindex $pins end-1] $y
                 dict set level [lindex $pins end] [expr {!$y}]
-                foreach {node v} [bench::latch_nodes $y] { dict set nodes [lindex $g 0].$node $v }
             } else {
                 dict set level [lindex $pins end] $y
             }
+            foreach {node v} [bench::inner_nodes $cell $y] { dict set nodes [lindex $g 0].$node $v }
         }
         if {$left == $before} { error "bench: the decoder's logic does not settle (a loop or an undriven input)" }
     }
@@ -218,19 +228,58 @@ proc bench::decoder_levels {text code range} {
     return $nodes
 }
 
-# .nodeset of every decoder node at a code, from the decoder as signoff holds it; a port is the
-# top level's net of the same name
+# the decoder's gates as routed, the final netlist that `make routed` converts
+variable bench::routed_gates [file join $bench::root build decoder dac_decoder_routed.spice]
+
+# the level of every decoder node at a code, by its name below the decoder's instance. The levels
+# come from the gates; where the netlist holds the decoder extracted, flat, a gate's inner node
+# x56.a_560_47# is the net x56_a_560_47, and each node must be one of its nets.
+proc bench::decoder_nodes {gates netlist code range} {
+    set lines [bench::subckt_lines $netlist dac_decoder]
+    if {![llength $lines]} { error "bench: no dac_decoder in the netlist" }
+    if {[llength [lsearch -all -glob -index end $lines sky130_fd_sc_hd__*]]} {
+        return [bench::decoder_levels $netlist $code $range]
+    }
+    if {$gates eq ""} { error "bench: the decoder is extracted, and its gates as routed are missing (make routed)" }
+    set nets [dict create]
+    foreach w $lines {
+        foreach net [lrange $w 1 end] {
+            if {[string first = $net] < 0} { dict set nets $net 1 }
+        }
+    }
+    regexp -line {(?i)^\.subckt\s+dac_decoder\s+(.*)$} [regsub -all {\n\+} $netlist " "] -> ports
+    foreach port [string tolower $ports] { dict set nets $port 1 }
+    set out [dict create]
+    dict for {node l} [bench::decoder_levels $gates $code $range] {
+        set net [string map {. _ # ""} $node]
+        if {![dict exists $nets $net]} { error "bench: the extracted decoder has no net $net (from $node)" }
+        dict set out $net $l
+    }
+    return $out
+}
+
+# gmin at ngspice's default in every deck with the transistor decoder. The extracted decoder has
+# junction areas, which the kit's cell netlists lack, and at 1e-15 S (1e-14 too) its operating
+# point fell back to a transient one; at 1e-12 S it took 39 iterations.
+proc bench::decoder_gmin {} {
+    return ".options gmin=1e-12"
+}
+
+# .nodeset of every decoder node at a code, from the decoder as signoff holds it, with the decoder's
+# gmin; a port is the top level's net of the same name
 proc bench::decoder_nodeset {code range} {
+    variable routed_gates
     set text [bench::slurp [bench::env SIGNOFF_NETLIST]]
     regexp -line {(?i)^\.subckt\s+dac_decoder\s+(.*)$} [regsub -all {\n\+} $text " "] -> ports
     set ports [string tolower $ports]
+    set gates [expr {[file exists $routed_gates] ? [bench::slurp $routed_gates] : ""}]
     set v [bench::vdd]
     set words {}
-    dict for {node l} [bench::decoder_levels $text $code $range] {
+    dict for {node l} [bench::decoder_nodes $gates $text $code $range] {
         set path [expr {$node in $ports ? "xdut.$node" : "xdut.xdec.$node"}]
         lappend words [format "v(%s)=%g" $path [expr {$l ? $v : 0}]]
     }
-    return ".nodeset [join $words]"
+    return ".nodeset [join $words]\n[bench::decoder_gmin]"
 }
 
 # each unit source M1 and cascode M2 of dac_array, as the netlist holds them: instances xu_RR_CC
@@ -493,6 +542,15 @@ proc bench::echoed {log args} {
 
 # time from start until the current last enters final +- band before stop, with the crossing
 # interpolated between samples; the whole window when it never does
+# a vector from ngspice's print, to the start-up file's numdgt digits; echo gives six
+proc bench::printed {log name} {
+    set found [regexp -all -inline -line "^[string map {. \\.} $name] = (\\S+)\$" [bench::slurp $log]]
+    if {[llength $found] != 2} { error "bench: $log: [expr {[llength $found] / 2}] values printed for $name, not 1" }
+    set v [lindex $found 1]
+    if {![string is double -strict $v]} { error "bench: $log: $name is '$v'" }
+    return $v
+}
+
 proc bench::settle {time current start stop final band} {
     set last ""
     set k 0
@@ -523,10 +581,10 @@ proc bench::decoder_deck {name kind code range lines control {decoder transistor
     set deck "$dir/$name.sp"
     if {$decoder eq "stand-in"} {
         set head [bench::head "$name: code $code, range $range, the logic's stand-in" $kind [bench::logic_stand_in]]
-        set nodeset ""
+        set nodeset [bench::decoder_gmin]
     } else {
         set head [bench::head "$name: code $code, range $range, transistor decoder" $kind]
-        set nodeset [bench::decoder_nodeset $code $range]
+        set nodeset "[bench::decoder_nodeset $code $range]\n[bench::bias_nodeset $name $code $range]"
     }
     bench::write $deck [join [list $head [bench::dut] [bench::code_sources $code] \
         [bench::driven range [expr {$range ? $vdd : 0}]] [bench::driven le $vdd] $nodeset {*}$lines \
@@ -535,6 +593,17 @@ proc bench::decoder_deck {name kind code range lines control {decoder transistor
     set log [bench::ngspice $deck]
     bench::check_readback $log [bench::shifts latin] latin
     return $log
+}
+
+# .nodeset of VBN and VBC at low range, from the stand-in's operating point at the code. With the
+# extracted decoder, a low-range point from the decoder's nodeset alone took 803 Newton iterations
+# and 99 s, with these 29 and 16 s. At high range the decoder's nodeset alone takes 39, and VBN's
+# sent it into gmin stepping (396), so none is given there.
+proc bench::bias_nodeset {name code range} {
+    if {$range} { return "" }
+    set log [bench::decoder_deck ${name}_bias dc $code $range [list [bench::tia_load]] \
+        [list op "let vbn = v(xdut.vbn)" "let vbc = v(xdut.vbc)" "print vbn" "print vbc"] stand-in]
+    return [format ".nodeset v(xdut.vbn)=%.10g v(xdut.vbc)=%.10g" [bench::printed $log vbn] [bench::printed $log vbc]]
 }
 
 # a deck of the whole DAC for the code sweeps: the decoder's stand-in, the codes from vcode, RANGE
@@ -570,7 +639,7 @@ proc bench::update_run {name title range updates stop tmax nodes} {
     set deck "$dir/$name.sp"
     bench::write $deck [join [list [bench::head "$title, $range range" tran] \
         [bench::dut] [bench::tia_load] [bench::updates {*}$updates] [bench::driven range [expr {$level * [bench::vdd]}]] \
-        [bench::decoder_nodeset [lindex $updates 0] $level] \
+        [bench::decoder_nodeset [lindex $updates 0] $level] [bench::bias_nodeset $name [lindex $updates 0] $level] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
         "save vload#branch $nodes" "tran 1n $stop 0 $tmax" "wrdata $dir/$name.data vload#branch $nodes" \
         ".endc" ".end"] \n]

@@ -172,3 +172,44 @@ Each: what failed, its cause, its fix. Newest last.
   Debian when gnuplot is missing.
 - **report.json holds no time of its own.** The plots take the run's date from the file's
   modification time.
+
+## The routed decoder in the benches
+- **With the extracted decoder, every operating point fell back to a transient one** (dynamic and
+  true gmin stepping and source stepping failed; ratio at tt took 4.5 minutes and its transient
+  point gave a full scale 12 % high). The decoder alone took 150 Newton iterations from its
+  nodeset and needed gmin stepping without it, against 59 and 58 for the gate netlist. Cause: the
+  extracted devices carry junction areas, which the kit's cell netlists lack, and the benches ran at
+  gmin 1e-15 S (1e-14 failed too). Fix: the decks with the transistor decoder run at ngspice's
+  default of 1e-12 S (39 iterations); the code sweeps keep 1e-15 S with the stand-in. Full scale
+  moves by 0.4 nA (0.003 LSB) between the two, so decoder_delta_lsb now compares operating points
+  of the stand-in and the decoder at the same gmin.
+- **The whole-DAC benches took half as long again with the extracted decoder** (moolat 194
+  CPU-minutes against 142; inl 42 against 21). A low-range operating point from the decoder's
+  nodeset alone took 803 Newton iterations and 99 s. Fix: at low range VBN and VBC are set too,
+  from the stand-in's operating point at the code (29 iterations, 16 s). At high range the same
+  nodeset of VBN sent the point into gmin stepping (396 iterations against 39), so it is left out.
+- **decoder_delta_lsb printed 0**: echo gives six digits, 1e-4 LSB at high range. Fix: the currents
+  are printed to the start-up file's ten digits (bench::printed).
+- **With the routed decoder, fullscale's settle_low_us read 6.40 us at tt** (the row's limit is 6).
+  The low range settled within 0.2 us, but LE's fall before the next update and D's move while the
+  latches hold kicked OUT by up to 17 nA (0.5 LSB is 15.3 nA) for under 1 ns, and the bench took the
+  last excursion before the next update's LE rise. Cause: the extracted decoder couples its
+  inputs' edges into the switch lines. Fix: the rise is judged until LE falls for the next update,
+  and the kick is printed apart as feedthrough_na_high and _low.
+
+## Long records (make dynamics)
+- **The range bench's first window ran up to the second update** and failed at tt: LE's falling
+  edge kicks the sunk current by 0.8 LSB of the low range (24 nA) for about 60 ps (1.0 LSB at ff).
+  Fix: the window ends 200 ns before the second update.
+- **The supply bench's low-range operating point fell back to a transient one at tt** with the
+  decoder's nodeset alone. Fix: VBN and VBC are set from the settled point too (range as well).
+- **concat split deck lines at their spaces**, and ngspice read "40n" as a command. Fix: the lines
+  are built with list.
+
+## Output noise
+- **With the transistor decoder, the noise analysis's own operating point fell back to a transient
+  one** (59,094 iterations, 700 s), although an op just before it converged in 66. Fix: the noise
+  deck takes the logic's stand-in, whose sources are noiseless, as the decoder's noise does not
+  reach OUT with the switch gates at the rails.
+- **ngspice-45's wrdata of a noise plot writes the frequency column twice**, and a reader keyed by
+  name interleaved them (the first 10 Hz figure was wrong). Fix: each name reads its first column.
