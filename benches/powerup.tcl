@@ -22,7 +22,7 @@ bench::main {
         set fin [lindex [bench::echoed $dclog i_$range] 0]
         if {$fin <= 0} { error "powerup: code $code sinks $fin A at $range range" }
 
-        # The reference has a compliance: 1 uA with 0.2 V or more across it, falling to 0 as the pin
+        # the reference has a compliance: 1 uA with 0.2 V or more across it, falling to 0 as the pin
         # reaches its supply, as a PMOS output in triode. An ideal source would drive the pin to any
         # voltage while the mirror's cascode is still off.
         # The TIA holds OUT at 0.6 V before the DAC wakes; from 0 V its 2 pF would draw 300 uA

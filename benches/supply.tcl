@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
-# The step runs from 1.8 V at every corner and leaves the corner's own vdd unused. The shared
+# the step runs from 1.8 V at every corner and leaves the corner's own vdd unused. The shared
 # procedures (the settled point, the nodeset, the drivers) take their supply from SIGNOFF_VDD, so it
 # is set to 1.8 V here.
 set ::env(SIGNOFF_VDD) 1.8

@@ -584,7 +584,7 @@ proc bench::decoder_deck {name kind code range lines control {decoder transistor
         set nodeset [bench::decoder_gmin]
     } else {
         set head [bench::head "$name: code $code, range $range, transistor decoder" $kind]
-        set nodeset "[bench::decoder_nodeset $code $range]\n[bench::bias_nodeset $name $code $range]"
+        set nodeset "[bench::decoder_nodeset $code $range]\n[bench::core_nodeset $name $code $range]"
     }
     bench::write $deck [join [list $head [bench::dut] [bench::code_sources $code] \
         [bench::driven range [expr {$range ? $vdd : 0}]] [bench::driven le $vdd] $nodeset {*}$lines \
@@ -595,15 +595,27 @@ proc bench::decoder_deck {name kind code range lines control {decoder transistor
     return $log
 }
 
-# .nodeset of VBN and VBC at low range, from the stand-in's operating point at the code. With the
-# extracted decoder, a low-range point from the decoder's nodeset alone took 803 Newton iterations
-# and 99 s, with these 29 and 16 s. At high range the decoder's nodeset alone takes 39, and VBN's
-# sent it into gmin stepping (396), so none is given there.
-proc bench::bias_nodeset {name code range} {
-    if {$range} { return "" }
-    set log [bench::decoder_deck ${name}_bias dc $code $range [list [bench::tia_load]] \
-        [list op "let vbn = v(xdut.vbn)" "let vbc = v(xdut.vbc)" "print vbn" "print vbc"] stand-in]
-    return [format ".nodeset v(xdut.vbn)=%.10g v(xdut.vbc)=%.10g" [bench::printed $log vbn] [bench::printed $log vbc]]
+# .nodeset of every node of the analog core from the stand-in's operating point at the code. With
+# the extracted decoder, the decoder's nodeset alone took 716 Newton iterations and gmin stepping
+# (104 s) at ff, high range, code 255, and VBN and VBC set as well did not help; with every core
+# node set it took 23 (14 s).
+proc bench::core_nodeset {name code range} {
+    set dir [bench::env SIGNOFF_DIR]
+    set log [bench::decoder_deck ${name}_core dc $code $range [list [bench::tia_load]] \
+        [list op "print all > $dir/${name}_core.txt"] stand-in]
+    set words {}
+    foreach line [split [bench::slurp $dir/${name}_core.txt] \n] {
+        if {![regexp {^(xdut\.\S+) = (\S+)$} $line -> node v] || [string match *#* $node] ||
+            [string match xdut.xdec.* $node]} continue
+        if {![string is double -strict $v]} { error "bench: $name: node $node is '$v' at the stand-in's point" }
+        lappend words "v($node)=$v"
+    }
+    if {[llength $words] < 100} { error "bench: $name: [llength $words] core nodes read from the stand-in's point" }
+    set lines {}
+    for {set k 0} {$k < [llength $words]} {incr k 8} {
+        lappend lines "[expr {$k ? "+" : ".nodeset"}] [join [lrange $words $k $k+7]]"
+    }
+    return [join $lines \n]
 }
 
 # a deck of the whole DAC for the code sweeps: the decoder's stand-in, the codes from vcode, RANGE
@@ -639,7 +651,7 @@ proc bench::update_run {name title range updates stop tmax nodes} {
     set deck "$dir/$name.sp"
     bench::write $deck [join [list [bench::head "$title, $range range" tran] \
         [bench::dut] [bench::tia_load] [bench::updates {*}$updates] [bench::driven range [expr {$level * [bench::vdd]}]] \
-        [bench::decoder_nodeset [lindex $updates 0] $level] [bench::bias_nodeset $name [lindex $updates 0] $level] \
+        [bench::decoder_nodeset [lindex $updates 0] $level] [bench::core_nodeset $name [lindex $updates 0] $level] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
         "save vload#branch $nodes" "tran 1n $stop 0 $tmax" "wrdata $dir/$name.data vload#branch $nodes" \
         ".endc" ".end"] \n]

@@ -184,10 +184,12 @@ Each: what failed, its cause, its fix. Newest last.
   moves by 0.4 nA (0.003 LSB) between the two, so decoder_delta_lsb now compares operating points
   of the stand-in and the decoder at the same gmin.
 - **The whole-DAC benches took half as long again with the extracted decoder** (moolat 194
-  CPU-minutes against 142; inl 42 against 21). A low-range operating point from the decoder's
-  nodeset alone took 803 Newton iterations and 99 s. Fix: at low range VBN and VBC are set too,
-  from the stand-in's operating point at the code (29 iterations, 16 s). At high range the same
-  nodeset of VBN sent the point into gmin stepping (396 iterations against 39), so it is left out.
+  CPU-minutes against 142; inl 42 against 21), and the sign-off run's moolat took 37 minutes. An
+  operating point from the decoder's nodeset alone took 803 Newton iterations (99 s) at tt, low
+  range, and 716 with gmin stepping (104 s) at ff, high range. VBN and VBC set as well helped at
+  low range (29 iterations) but sent tt's high range into gmin stepping (396 against 39). Fix: every
+  node of the analog core is set from the stand-in's operating point at the code (bench::core_nodeset),
+  23 iterations and 14 s at ff, high range; and the long single runs are listed first.
 - **decoder_delta_lsb printed 0**: echo gives six digits, 1e-4 LSB at high range. Fix: the currents
   are printed to the start-up file's ten digits (bench::printed).
 - **With the routed decoder, fullscale's settle_low_us read 6.40 us at tt** (the row's limit is 6).
