@@ -22,23 +22,24 @@ through a row of 19 inverters supplied from VDG (dac_dumpdrive). A dumped group'
 near OUT, and a full-scale step moves them by at most 0.13 V, so little charge couples into VBN.
 
 The analog core (array, switch row, driver row, mirror and bias) is drawn in Magic Tcl on the
-kit's device generators and extracted (capacitance only) into every transistor bench. The decoder
-is placed and routed by the kit's OpenROAD flow; the benches simulate its gate netlist on the kit's
-transistor cells.
+kit's device generators, and the decoder is placed and routed by the kit's OpenROAD flow. Every
+transistor bench simulates all six blocks from their extracted netlists (capacitance only). The
+top level that joins them is not drawn and carries estimated wire loads.
 
 Figures here name the run that made them:
 
-- *The sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC, ``signoff run`` of
-  every configuration in signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS, on the
-  files of commit e3d4b3e but for the full-scale bench's vdg_sag_mv, added after it. CI on a
-  fresh clone of e3d4b3e (2026-12-22, 17:42 UTC) gave every value of its tables again.
-- *The full-scale rerun*: ``signoff sim signoff/moolat.toml fullscale`` at the four corners,
-  2026-12-22, 17:30 UTC, on the files of commit e3d4b3e; it printed every figure of the sign-off
-  run again, and vdg_sag_mv.
+- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit
+  deb5775 with an empty HOME, 2026-12-23 from 00:25 to 00:54 UTC: ``signoff run`` of every
+  configuration in signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS.
+- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 01:03 to 01:17 UTC on the files of commit
+  deb5775 (a comment of signoff/moolat.benches.toml aside): ``signoff sim`` of crossings/dynamics.toml, the range, supply and power-up
+  benches at the four corners of the sign-off run and the noise bench at tt and ss, on the same
+  netlists.
 - *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
   benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
   fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners
-  that the sign-off run leaves out; the whole core extracted.
+  that the sign-off run leaves out. The analog core was extracted and the decoder ran from its
+  gate netlist.
 
 Block diagram
 -------------
@@ -162,9 +163,8 @@ One row for each row of the specification, and the two full-scale rows of the de
 is endpoint INL (the line through codes 0 and 255) and DNL is against that line's step; each bench
 that holds the array applies the specification's threshold gradient. "Typical" is tt; "worst" is
 the worst corner, with its range where the figure has one for each. Netlist: "extracted" means
-the array, switch row, driver row, mirror and bias drawn and extracted, and the decoder its gate
-netlist on the kit's transistor cells; "model" means the Verilog-A model with its parameters from
-block runs on the same netlist. Every figure is from the sign-off run.
+every block drawn (or routed) and extracted, and "model" means the Verilog-A model with its
+parameters from block runs on the same netlists. Every figure is from the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -197,26 +197,26 @@ block runs on the same netlist. Every figure is from the sign-off run.
    * - full-scale change over OUT
      - OUT 0.35 to 1.2 V, high range, 1.6 V, every corner
      - <= 0.5 LSB
-     - 0.111
-     - 0.116 (ff)
+     - 0.116
+     - 0.121 (ff)
      - extracted
    * - settling, 127 to 128
      - to 0.5 LSB, high range
      - <= 2 us
      - 0.028 us
-     - 0.047 us (ss)
+     - 0.048 us (ss)
      - extracted
    * - settling, 127 to 128
      - to 0.5 LSB, low range
      - <= 6 us
-     - 0.156 us
-     - 0.202 us (ff)
+     - 0.157 us
+     - 0.203 us (ff)
      - extracted
    * - settling, 0 to 255 and 255 to 0
      - to 0.5 LSB, high range, the worse of the two (a row of the design's own)
      - <= 2 us
-     - 0.098 us
-     - 0.104 us (ss)
+     - 0.099 us
+     - 0.105 us (ss)
      - extracted
    * - settling, 0 to 255 and 255 to 0
      - to 0.5 LSB, low range, the worse of the two (a row of the design's own)
@@ -227,8 +227,8 @@ block runs on the same netlist. Every figure is from the sign-off run.
    * - full-scale ratio
      - high range over low range, every corner
      - 4.00 +- 1.5 %
-     - 4.0025
-     - 4.0033 (ss)
+     - 4.0023
+     - 4.0031 (ss)
      - extracted
    * - quiescent current
      - I(VDD), 1.8 V, 27 C, tt; output and dump currents excluded
@@ -242,6 +242,12 @@ block runs on the same netlist. Every figure is from the sign-off run.
      - 0.00019 LSB
      - 0.00032 LSB (ss)
      - model and extracted
+   * - full-scale output resistance
+     - seen by the model, high range, from its block run (a row of the design's own)
+     - >= 13.6 MOhm
+     - 43.4 MOhm
+     - 40.2 MOhm (ss)
+     - extracted
    * - SFDR yield (stretch)
      - SFDR >= 50 dBc, 1000.98 Hz full-scale sine at 100 kS/s, both ranges, tt, 50 samples; static (the model's output at the end of each update)
      - >= 45 of 50
@@ -311,7 +317,7 @@ drc and lvs clean:
      - <= 0.5 LSB
      - 0.182 LSB (ss)
 
-Other figures of the same run, at tt unless a range is given:
+Other figures of the same run, at tt unless a corner range is given:
 
 .. list-table::
    :header-rows: 1
@@ -324,17 +330,21 @@ Other figures of the same run, at tt unless a range is given:
    * - step between codes 0 and 255 into the TIA load (inl bench)
      - 122.5 nA high, 30.6 nA low
    * - full-scale output resistance (model's block run)
-     - 43 MOhm high, 97 MOhm low; 40-49 MOhm high over the four corners
+     - 43.4 MOhm high (40.2 to 49.1 over the four corners), 96.9 MOhm low
    * - each unit's output resistance at OUT = 0.35 V, high range (compliance bench)
-     - at least 4.6 GOhm over the four corners
+     - at least 4.5 GOhm over the four corners
    * - sequential placement with the same gradient (inl bench)
-     - INL 0.78 to 1.00 LSB, DNL 0.44 to 0.57 LSB over the four corners
+     - INL 0.78 to 1.00 LSB and DNL 0.44 to 0.57 LSB over the four corners
    * - VDG, the dump gates' high level (dac_bias bench, 1.6 V)
-     - 1.12 V (ff) to 1.37 V (ss); the bias draws 4.81 to 4.84 uA
-   * - VDG's sag at a full-scale step (full-scale rerun)
-     - 84 to 99 mV over the four corners
+     - 1.12 V (ff) to 1.37 V (ss)
+   * - the bias's own current (dac_bias bench, 1.6 V)
+     - 4.81 to 4.84 uA over the four corners
+   * - VDG's sag at a full-scale step (fullscale bench)
+     - 83 to 99 mV over the four corners
    * - dump-gate driver delay (dac_dumpdrive bench)
-     - rise 0.59 to 0.89 ns, fall 0.20 to 0.44 ns over the four corners
+     - rise 0.59 to 0.89 ns and fall 0.20 to 0.44 ns over the four corners
+   * - kick at OUT as LE falls and D moves with the latches holding (fullscale bench)
+     - 20 nA high, 25 nA low, under 1 ns wide (12 to 31 nA over the four corners)
 
 Crossings
 ~~~~~~~~~
@@ -434,23 +444,74 @@ the supply at 1.6 V, as its row says, and runs both ranges. Every row holds at e
 
 Limits: compliance 0.5 LSB (high range), settling 2 and 6 us for both the carry and the full-scale
 rows, ratio 3.94 to 4.06, array_inl 0.8 LSB. The blocks' own rows held at every crossing:
-switches_inl at most 3.0e-6 LSB, mirror_ratio 3.9992 to 3.9994, bias_compliance 0.153 to 0.187 LSB
-(VDG 1.08 V at sf_1v6_hot to 1.42 V at fs_1v6_cold, 4.80-4.85 uA), dumpdrive_levels at most
-1.3e-5 mV (rise 0.55-0.99 ns, fall 0.20-0.44 ns). At the cold corners the low range's M1 misses
-vdsat + 100 mV by up to 14.4 mV (m1_margin_mv, ff_1v6_cold), as at ss; its full scale still moves
-at most 0.246 LSB over 0.35-1.2 V (sf_1v6_cold). vdg_sag_mv 82-104 mV, s_dip_mv 8.4-14.2 mV,
-glitch_fc -29 to +63 fC, and the full-scale steps' vbn_kick_uv at most 213 uV (sf_1v6_hot). No
-block stopped working, so no case is listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - row
+     - over the eleven crossings
+     - beside it
+   * - switches_inl
+     - at most 3.0e-6 LSB
+     - -
+   * - mirror_ratio
+     - 3.9992 to 3.9994
+     - -
+   * - bias_compliance
+     - 0.153 to 0.187 LSB
+     - VDG 1.08 V (sf_1v6_hot) to 1.42 V (fs_1v6_cold), bias current 4.80 to 4.85 uA
+   * - dumpdrive_levels
+     - at most 1.3e-5 mV
+     - rise 0.55 to 0.99 ns, fall 0.20 to 0.44 ns
+
+At the cold corners the low range's M1 misses vdsat + 100 mV by up to 14.4 mV (m1_margin_mv_low,
+ff_1v6_cold), as at ss, and its full scale still moves at most 0.246 LSB over 0.35 to 1.2 V
+(sf_1v6_cold). Over the crossings, VDG sags by 82 to 104 mV at a full-scale step, a switched
+group's S node dips by 8.4 to 14.2 mV at the carry, the carry's glitch lies between -29 and
++63 fC, and VBN is kicked by at most 213 uV at a full-scale step (sf_1v6_hot). No block stopped
+working. The crossings have not been run again with the routed decoder extracted.
 
 The carry
 ---------
 
 At a carry the swinging groups' drains move between OUT and the dump side by at most 0.13 V, so
-little charge of their extracted tracks (about 0.8 pF each) reaches the load. From 127 to 128 the
-charge against the final current over the first 100 ns (glitch_fc) is -21 to +50 fC over the four
-corners, and the S node of a switched group dips by at most 12.8 mV while a pair's two switches
-are both off. Settling to 0.5 LSB takes 0.026 to 0.047 us at high range and 0.12 to 0.20 us at
-low range, against limits of 2 and 6 us. The step plot below shows both ranges.
+little charge of their extracted tracks (about 0.8 pF each) reaches the load. The glitch is the
+charge against the final current over the first 100 ns after LE rises, and the S dip is the
+largest dip of a switched group's S node below both its settled levels, while a pair's two
+switches are both off. Sign-off run, 127 to 128, each range settled to 0.5 LSB:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - settling, us (high / low)
+     - glitch, fC (high / low)
+     - S dip, mV (high / low)
+     - VBN kick, uV (high / low)
+   * - tt
+     - 0.028 / 0.157
+     - -10 / +35
+     - 12.8 / 8.8
+     - 9.0 / 6.3
+   * - ss
+     - 0.048 / 0.123
+     - -21 / +24
+     - 9.7 / 9.2
+     - 9.3 / 7.9
+   * - ss_hot
+     - 0.027 / 0.195
+     - +2 / +49
+     - 10.5 / 8.5
+     - 9.0 / 5.7
+   * - ff
+     - 0.033 / 0.203
+     - +5 / +50
+     - 10.3 / 8.4
+     - 9.4 / 7.8
+
+The limits are 2 us at high range and 6 us at low range. The step plot below shows both ranges.
 
 Full-scale steps
 ----------------
@@ -472,27 +533,168 @@ and back, the worse of the two settling times:
      - VBN kick, uV (high / low)
      - VBC kick, mV (high / low)
    * - tt
-     - 0.098
+     - 0.099
      - 0.193
-     - 100 / 99
+     - 101 / 99
      - 2.8 / 2.6
    * - ss
-     - 0.104
-     - 0.156
+     - 0.105
+     - 0.157
      - 141 / 50
      - 3.7 / 1.5
    * - ss_hot
-     - 0.093
+     - 0.094
      - 0.225
-     - 64 / 136
+     - 65 / 136
      - 1.9 / 3.7
    * - ff
      - 0.090
-     - 0.212
+     - 0.214
      - 60 / 163
-     - 2.7 / 4.4
+     - 2.6 / 4.4
 
-255 to 0 settles within 0.031 us (high) and 0.085 us (low). Limits: 2 us high, 6 us low.
+255 to 0 settles within 0.032 us (high) and 0.085 us (low). Limits: 2 us high, 6 us low.
+The rise is judged until LE falls for the next update: the routed decoder couples LE's fall and
+D's move, while the latches hold, into OUT for under 1 ns (the kick in the table of other figures).
+
+Range change, supply step and power-up
+--------------------------------------
+
+These transients are too long for CI and run in the dynamics run (``make dynamics``, outside CI),
+each into the TIA load on the sign-off netlists. A RANGE change moves VBN by some 57 mV through the
+mirror diode's 1/gm into about 115 pF of unit gates, so it settles far more slowly than a code
+step. The range bench holds code 255 and changes RANGE by an LE update, high to low and back,
+each direction judged to 0.5 LSB of the range it goes to. The supply bench steps VDD and DUMP from
+1.8 V to 1.6 V and back, each edge in 1 us, at code 255, with the reference on its own ideal
+source, at each corner's process and temperature. The power-up bench ramps VDD and DUMP from 0 V
+in 10 us at code 128, from every node at 0 V, with the reference behind a compliance that follows
+its own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - figure
+     - tt
+     - ss
+     - ss_hot
+     - ff
+   * - range_settle, the worse direction, us
+     - 26.5
+     - 24.7
+     - 29.5
+     - 29.5
+   * - RANGE high to low, us
+     - 18.8
+     - 17.4
+     - 21.1
+     - 21.1
+   * - RANGE low to high, us
+     - 26.5
+     - 24.7
+     - 29.5
+     - 29.5
+   * - VBN step between the ranges, mV
+     - 57
+     - 52
+     - 65
+     - 65
+   * - supply step, largest departure, LSB (high / low)
+     - 2.10 / 2.93
+     - 2.33 / 3.37
+     - 1.87 / 2.64
+     - 1.84 / 2.69
+   * - supply step, back within 0.5 LSB after the return edge, us (high / low)
+     - 1.13 / 1.00
+     - 1.18 / 0.98
+     - 0.99 / 0.89
+     - 1.04 / 1.00
+   * - power-up, settled after the ramp, us (high / low)
+     - 42.7 / 41.1
+     - 44.1 / 42.2
+     - 43.5 / 42.2
+     - 40.5 / 39.7
+   * - power-up, peak sunk current, uA (high / low)
+     - 32.7 / 17.5
+     - 37.6 / 20.4
+     - 28.6 / 15.8
+     - 26.1 / 15.6
+   * - code 128 settled, uA (high / low)
+     - 15.68 / 3.92
+     - 15.65 / 3.91
+     - 15.71 / 3.93
+     - 15.71 / 3.93
+
+range_settle is a row of the design's own, at most 40 us at every corner. The supply step's
+largest departure comes during the 1 us edges, where the supply couples into OUT, and the current
+at 1.6 V differs from that at 1.8 V by at most 0.17 LSB. At power-up VBC stays near 0.07 V
+until IREF alone has charged VBN to 0.39 to 0.51 V, 28 to 34 us after the ramp starts (the run's
+saved VBN and VBC, high range), and the sunk current overshoots as VBC rises. This wait sets the
+40 to 44 us.
+
+Output noise
+------------
+
+The DAC's current noise adds to the photodiode's at the TIA's input. The noise bench takes ngspice's
+.noise at the DC point of a code (the DAC is static between updates), with OUT held at 0.6 V by the
+TIA load's 2 kOhm with its own noise turned off, and reads the current noise into it. The logic's
+stand-in drives the switches, since the decoder's noise cannot reach OUT with the switch gates at
+the rails. IREF is an ideal, noiseless source: a real reference's noise adds to these figures,
+multiplied as the mirror's diode is, by 255/8 at high range and 255/32 at low range at code 255.
+Dynamics run, densities in pA/rtHz and rms from 0.1 Hz to 10 kHz in pA:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - range, code
+     - 10 Hz, tt
+     - 1 kHz, tt
+     - rms, tt
+     - 1 kHz, ss
+     - rms, ss
+   * - high, 255
+     - 218
+     - 38.6
+     - 3530
+     - 39.6
+     - 3610
+   * - high, 128
+     - 111
+     - 19.7
+     - 1800
+     - 20.1
+     - 1840
+   * - high, 0
+     - 4.2e-05
+     - 0.00058
+     - 0.16
+     - 0.0006
+     - 0.17
+   * - low, 255
+     - 30.3
+     - 7.2
+     - 687
+     - 7.25
+     - 690
+   * - low, 128
+     - 16
+     - 3.81
+     - 363
+     - 3.84
+     - 365
+   * - low, 0
+     - 4.1e-05
+     - 0.00057
+     - 0.18
+     - 0.00058
+     - 0.18
+
+At code 0 the noise is below 1e-3 pA/rtHz at 1 kHz. The mirror's diode sets the noise at full
+scale, with 97 % of the noise power at 1 kHz at high range and 89 % at low range (tt). Flicker
+noise is 66 % of that power at high range, and the density at 10 Hz is 5.6 times that at 1 kHz.
+At 10 kHz the density is 25.1 pA/rtHz at high range, against 18 pA/rtHz for the diode's shot noise
+alone (0.57 pA/rtHz of its 1 uA, times 255/8).
 
 Area
 ----
@@ -582,18 +784,29 @@ keeps one schematic pair a group. BT, the twentieth group, is always dumped and 
      - output conductance of group G, high and low range
 
 The model bench sweeps the model and the whole DAC on transistors over 256 codes of both ranges
-into the same load; the largest INL difference is 0.00032 LSB (model agreement row). That row is
-a superposition check: the model's currents come from the same netlist, corner and sample. The sfdr
-bench drives the model with a coherent record, 41 cycles of a full-scale sine in 4096 updates at
-100 kS/s (1000.98 Hz), reads the output once an update at the end of its period, and takes SFDR
-from a radix-2 FFT (tcl/spectrum.tcl) as the fundamental against the largest other bin.
+into the same load, and the largest INL difference is 0.00032 LSB (model agreement row). That row
+is a superposition check, because the model's currents come from the same netlist, corner and
+sample, so a slip that moves the transistors moves the model with them. The bench therefore also
+prints the model's full-scale output resistance at each range (fs_rout_mohm_high and _low), and a
+row of the design's own holds the high range's to the compliance limit as the model sees it,
+0.85 V over 0.5 LSB of 125 nA, that is at least 13.6 MOhm. The sign-off run gives 40.2 to
+49.1 MOhm, and the planted bias slip (280 copies in its PMOS mirror) brings it to 0.58 to
+5.56 MOhm.
+
+The sfdr bench drives the model with a coherent record, 41 cycles of a full-scale sine in 4096
+updates at 100 kS/s (1000.98 Hz), reads the output once an update at the end of its period, and
+takes SFDR from a radix-2 FFT (tcl/spectrum.tcl) as the fundamental against the largest other bin.
+The SFDR figure is therefore a static one. The model carries neither the groups' switching charge nor
+VBN's dynamics, and an integrating TIA that averages each update would see the steps' charge as
+well.
 
 Plots
 -----
 
-doc/plots/Makefile makes each plot with gnuplot from the sign-off run's data under
-build/signoff/moolat/spec, and the blocks from their GDS under build/layout with KLayout; each
-plot's title names its run.
+doc/plots/Makefile makes each plot with gnuplot from a sign-off run's data (build/signoff/moolat
+by default), and the blocks from their GDS (build/layout) with KLayout; each plot's title names its
+run. The plots here come from the sign-off run, with RUN and LAYOUT set to the CI clone's
+build/signoff/moolat and build/layout.
 
 .. figure:: plots/transfer.png
 

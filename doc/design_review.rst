@@ -4,30 +4,32 @@ moolat design review
 This is the project's review table. It names each finding of the plan's design review (R1 to R12
 of the first round, R13 to R16 of the second, R17 to R27 of the third) and case 1 of the second
 review, the findings V1 to V10 of the review of the dump-gate level, with the test or run that
-answers each and that run's result, and the planted faults.
+answers each and that run's result, the planted faults, and the runs behind the figures with
+their run time.
 
 Runs named here:
 
-- *The sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC, ``signoff run`` of
-  every configuration in signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS, on the
-  files of commit e3d4b3e but for the full-scale bench's vdg_sag_mv, added after it. The array,
-  switch row, driver row, mirror and bias are drawn and extracted (capacitance only) in every
-  transistor bench; the decoder runs from its gate netlist.
+- *The sign-off run*: ``make signoff`` inside the CI run, 2026-12-23 from 00:25 to 00:54 UTC:
+  ``signoff run`` of every configuration in signoff/ (the five drawn blocks, then moolat), each
+  SIGNOFF PASS. Every block, the routed decoder too, is extracted in every transistor bench.
+- *The drawn core's first sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC,
+  each configuration SIGNOFF PASS, on the files of commit e3d4b3e, with the decoder from its gate
+  netlist.
+- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 01:03 to 01:17 UTC on the files of commit
+  deb5775 (a comment of signoff/moolat.benches.toml aside): range, supply and power-up at the four corners, noise at tt and ss.
 - *The release's sign-off run*: ``make signoff`` of 2026-12-22, started 02:10 UTC, on commit
   e4c82ac, with only the array drawn, the switches, mirror and bias from their schematics.
-- *The full-scale rerun*: ``signoff sim signoff/moolat.toml fullscale --corner tt,ss,ss_hot,ff``
-  of 2026-12-22, 17:30 UTC, on the files of commit e3d4b3e.
 - *The tenth run*: ``signoff sim`` of inl and step at tt with ``MOOLAT_TOL_SCALE=10`` (every
   tolerance a tenth), 2026-12-21 23:48 UTC, extracted array.
 - *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of
   2026-12-21 23:48 UTC.
 - *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit
-  e3d4b3e, 2026-12-22 from 17:42 UTC: every configuration SIGNOFF PASS, every value of the
-  specification's tables equal to the sign-off run's; 1073 s on 8 cores.
+  deb5775, 2026-12-23 from 00:24 UTC: exit 0 after 1774 s on 8 cores.
 - *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
   benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
   fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners
-  that the sign-off run leaves out; the whole core extracted.
+  that the sign-off run leaves out. The analog core was extracted and the decoder ran from its gate
+  netlist.
 
 First round
 -----------
@@ -42,15 +44,15 @@ First round
      - result
    * - R1
      - The headroom stack left the cascode at its knee, and was checked at ss 0 C only.
-     - compliance at the four corners, 1.6 V: fs_shift_lsb, unit_rout_gohm at OUT = 0.35 V, and
-       the margins m1_margin_mv (V(N) - vdsat1 - 100 mV) and m2_margin_mv (V(S) - V(N) - vdsat2 -
-       60 mV), each range.
-     - The release's sign-off run, high range: fs_shift_lsb 0.101-0.109 LSB (limit 0.5), unit_rout_gohm
-       4.64-5.79 GOhm (budget 3.5), m1_margin_mv 24.5-40.7 mV, m2_margin_mv 28.2-67.7 mV. Low range
-       (printed beside): fs_shift_low_lsb 0.171-0.202 LSB, unit_rout 16.4-18.6 GOhm, m1_margin_mv
-       -13.6 to +0.3 mV: at low range M1 has about 50 mV less Vds and misses vdsat + 100 mV by up to
-       14 mV (ss); the rule is stated for high range, and the low range's full scale still moves
-       0.2 LSB at most.
+     - compliance at the four corners, 1.6 V: fs_shift_lsb, unit_rout_gohm_high and _low at
+       OUT = 0.35 V, and the margins m1_margin_mv_high and _low (V(N) - vdsat1 - 100 mV) and
+       m2_margin_mv_high and _low (V(S) - V(N) - vdsat2 - 60 mV), each range.
+     - The release's sign-off run, high range: fs_shift_lsb 0.101-0.109 LSB (limit 0.5),
+       unit_rout_gohm_high 4.64-5.79 GOhm (budget 3.5), m1_margin_mv_high 24.5-40.7 mV,
+       m2_margin_mv_high 28.2-67.7 mV. Low range (printed beside): fs_shift_low_lsb 0.171-0.202 LSB,
+       unit_rout_gohm_low 16.4-18.6 GOhm, m1_margin_mv_low -13.6 to +0.3 mV: at low range M1 has
+       about 50 mV less Vds and misses vdsat + 100 mV by up to 14 mV (ss); the rule is stated for
+       high range, and the low range's full scale still moves 0.2 LSB at most.
    * - R2
      - The gradient could be missing, doubled or put on the wrong unit in the extracted array.
      - Every bench that holds the array alters each unit's M1 delvto to the kit's value, read once,
@@ -76,9 +78,10 @@ First round
    * - R4
      - A failed operating point silently becomes a transient one; a range change is slow.
      - Every command bench fails on "Transient op started", an error line or a nodeset on a node
-       that does not exist (bench::ngspice); inl prints vbn_shift_uv; step runs each range from its
-       own operating point.
-     - No bench of the release's sign-off run fell back; vbn_shift_uv at most 0.0003 uV (limit 10 uV).
+       that does not exist (bench::ngspice); inl prints vbn_shift_uv_high and _low; step runs each
+       range from its own operating point.
+     - No bench of the release's sign-off run fell back; vbn_shift_uv_high and _low at most
+       0.0003 uV (limit 10 uV).
    * - R5
      - Tcl input checks let bad data through.
      - tcltest: sizes 15, 0, 1, 66, 100000, 08, 016, " 016 ", 0x10, "", 1e1, 16.0, words, -16, +16
@@ -91,13 +94,14 @@ First round
      - fs_ratio 4.0016-4.0033 (limit 4.00 +- 1.5 %).
    * - R7
      - A settling budget by time constant can't hold for VBN, and VBC from 31 nA is slow.
-     - VBC from a replica of 30 unit currents; step prints vbn_kick_uv, vbc_kick_mv and
-       vbc_tau_us (VBC's recovery from the carry's largest kick to 1/e of it), on the extracted
-       array.
-     - The release's sign-off run: vbn_kick_uv 17-103 uV, vbc_kick_mv 0.43-3.2 mV, vbc_tau_us 0.015-0.029 us high
-       and 0.063-0.113 us low (budget 0.3); settle_high 0.066-0.071 us, settle_low 0.174-0.210 us.
-       The extracted group tracks (0.8 pF each) make the kicks three to ten times those of the
-       first cut's schematic; settling is still about 28 times inside both rows.
+     - VBC from a replica of 30 unit currents; step prints vbn_kick_uv_high and _low,
+       vbc_kick_mv_high and _low and vbc_tau_us_high and _low (VBC's recovery from the carry's
+       largest kick to 1/e of it), on the extracted array.
+     - The release's sign-off run: vbn_kick_uv_high and _low 17-103 uV, vbc_kick_mv_high and _low
+       0.43-3.2 mV, vbc_tau_us_high 0.015-0.029 us and vbc_tau_us_low 0.063-0.113 us (budget 0.3);
+       settle_high 0.066-0.071 us, settle_low 0.174-0.210 us. The extracted group tracks (0.8 pF
+       each) make the kicks three to ten times those of the first cut's schematic; settling is still
+       about 28 times inside both rows.
    * - R8
      - The iq bench fixed neither range nor code.
      - iq: both ranges, codes 0 and 255, DUMP, IREF and the load on their own sources.
@@ -108,15 +112,16 @@ First round
      - Every bench of the release's sign-off run ran.
    * - R10
      - The switch's "in triode" budget can't hold at OUT = 1.2 V.
-     - compliance prints s_margin_mv = V(S) - (vdsat1 + 100 mV) - (vdsat2 + 60 mV) - 50 mV at
-       OUT = 1.2 V, 1.6 V.
-     - s_margin_mv 489-566 mV high range, 552-637 mV low range, four corners.
+     - compliance prints s_margin_mv_high and _low = V(S) - (vdsat1 + 100 mV) - (vdsat2 + 60 mV) -
+       50 mV at OUT = 1.2 V, 1.6 V.
+     - s_margin_mv_high 489-566 mV, s_margin_mv_low 552-637 mV, four corners.
    * - R11
      - The cross term was handled by pairing, not by the row order.
      - Switching order is the first row's; tcltest of the running x y residual; inl prints the Latin
        square and the sequential placement side by side.
-     - Residual 367 pitch^2 (1329 in symbol order). The release's sign-off run: inl_seq_lsb 0.78-1.00 LSB against
-       inl_lsb 0.081-0.108 LSB; dnl_seq_lsb 0.44-0.57 against 0.057-0.074 LSB.
+     - Residual 367 pitch^2 (1329 in symbol order). The release's sign-off run: inl_seq_lsb_high
+       and _low 0.78-1.00 LSB against inl_lsb 0.081-0.108 LSB; dnl_seq_lsb_high and _low 0.44-0.57
+       against 0.057-0.074 LSB.
    * - R12
      - Run time with a fresh operating point at every code.
      - One .dc sweep a range, each point from the last; inl and inl_mc print newton_per_code.
@@ -166,8 +171,9 @@ Second round
    * - R16
      - The VBC replica carries less than 1 uA at low range.
      - The plan states 30 unit currents (>= 0.9 uA) and a time constant <= 0.3 us; settle_low at
-       every corner and at the crossings; vbc_tau_us in step.
-     - vbc_tau_us 0.063-0.113 us at low range (release's sign-off run); settle_low 0.174-0.210 us.
+       every corner and at the crossings; vbc_tau_us_low in step.
+     - vbc_tau_us_low 0.063-0.113 us at low range (release's sign-off run); settle_low
+       0.174-0.210 us.
    * - case 1
      - No D-to-LE timing was defined, so the flow's setup and hold rows would time nothing.
      - The pin table states setup 5 ns before LE falls, hold 1 ns, LE high 5 ns;
@@ -183,8 +189,9 @@ Third round
 -----------
 
 The third round reviewed the release and the plan for the drawn core. R18, R23, R24 and R26 are
-answered by the drawn core and its runs; R17, R19, R20, R21, R22, R25 and R27 are owed to later
-work and stand in signoff/pending, each under its id.
+answered by the drawn core and its runs, and R17, R20, R21, R25 and R27 by the routed decoder, the
+model's row and ``make dynamics``. R19 is answered in part and R22 not yet, and both stand in
+signoff/pending under their ids.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +202,13 @@ work and stand in signoff/pending, each under its id.
      - severity
      - test or run
      - result
+   * - R17
+     - A RANGE change at code 255 is neither run nor stated (17.6-29.5 us on the release).
+     - medium
+     - ``make dynamics`` runs benches/range.tcl at the four corners outside CI (crossings/dynamics.toml):
+       one transient with RANGE high to low and back by LE at code 255, each direction judged to
+       0.5 LSB of the range it goes to, against a row of the project's own, range_settle <= 40 us.
+     - Dynamics run: range_settle 24.7 to 29.5 us at the four corners (limit 40, met), high to low 17.4 to 21.1 us; VBN moves by 52 to 65 mV. The release gave 17.6-29.5 us.
    * - R18
      - The carry is not the slowest step: 0 to 255 at high range settled in 2.63-6.10 us on the
        release, against 2 us.
@@ -203,8 +217,38 @@ work and stand in signoff/pending, each under its id.
        0 to 255 and 255 to 0, one transient a range at every corner on the extracted core, the
        carry row's band and load (benches/fullscale.tcl). The windows run past the limits and the
        bench fails if a step has not settled inside its window.
-     - Sign-off run: settle_fs_high 0.090-0.104 us, settle_fs_low 0.156-0.225 us (255 to 0 within
-       0.031 and 0.085 us). error_at_limit_lsb -0.061 to +0.013 LSB at the limit's time.
+     - Sign-off run: settle_fs_high 0.090-0.105 us, settle_fs_low 0.157-0.225 us (255 to 0 within
+       0.032 and 0.085 us). error_at_limit_lsb_high and _low -0.061 to +0.012 LSB at the limit's
+       time.
+   * - R19
+     - The SFDR figure is static: the model samples the end of each update and carries no
+       switching charge.
+     - low
+     - The datasheet names the figure static and says what the model leaves out.
+     - Answered in the datasheet. The update-averaged figure and the model's switching charge are
+       owed to the model's bias dynamics (signoff/pending, R19).
+   * - R20
+     - The model's agreement is a superposition check, so a slip that moves the transistors moves
+       the model with them.
+     - medium
+     - The model bench prints fs_rout_mohm_high and _low from its block run, and a row of the
+       project's own holds fs_rout_mohm_high to the compliance limit seen by the model, 0.85 V over
+       0.5 LSB of 125 nA (fs_rout_high >= 13.6 MOhm). The fault bias_mirror_ten_times names that
+       row too (signoff/moolat.toml).
+     - Sign-off run: fs_rout_mohm_high 40.2-49.1 MOhm, fs_rout_mohm_low 86-114 MOhm. Under the
+       fault, fs_rout_mohm_high 0.58-5.56 MOhm at the four corners: caught.
+   * - R21
+     - Supply steps are not run.
+     - medium
+     - benches/supply.tcl in ``make dynamics``: VDD and DUMP from 1.8 to 1.6 V and back, each edge
+       in 1 us, code 255, both ranges, at each corner's process and temperature.
+     - Dynamics run: supply_step_lsb_high and _low 1.84 to 3.37 LSB, during the 1 us edges; back within 0.5 LSB 0.89 to 1.18 us after the return edge; at 1.6 V the current differs by at most 0.17 LSB from that at 1.8 V.
+   * - R22
+     - The plan has no power-down, and a wrist-worn front end sleeps between LED phases.
+     - high
+     - None yet: the power-down mode with its wake comes next (signoff/pending, R22).
+     - Terms of its budget measured so far: VDG starts in 8.7-9.8 us at low range (V8), and a
+       power-up settles 39.7 to 44.1 us after its ramp (R27).
    * - R23
      - The full-scale tail is VBN's: 45 fF from VBN to the group nets, swung 0.7-0.9 V, 31.5 fC;
        decoupling VBN is no remedy.
@@ -213,25 +257,52 @@ work and stand in signoff/pending, each under its id.
        their via stacks (layout/dac_array.tcl); the array bench prints vbn_group_ff from the
        extracted netlist. The dump switches' gates swing to VDG, a replica of a dump switch on a
        unit-source copy (dac_bias), through a driver row (dac_dumpdrive), so a group's S node sits
-       near OUT in both states; the switch bench prints s_swing_mv.
-     - vbn_group_ff 11.54 fF (release 44.8 fF; budget 18 fF, aim 10 fF). s_swing_mv 21-132 mV
-       against about 0.8 V before: 11.54 fF x 0.13 V is under 2 fC into VBN (budget 15.5 fC).
-       vbn_kick_uv on the full-scale steps 50-163 uV (release 660-1730 uV).
+       near OUT in both states; the switch bench prints s_swing_mv_high and _low.
+     - vbn_group_ff 11.54 fF (release 44.8 fF; budget 18 fF, aim 10 fF). s_swing_mv_high and _low
+       21-132 mV against about 0.8 V before: 11.54 fF x 0.13 V is under 2 fC into VBN (budget
+       15.5 fC). vbn_kick_uv_high and _low on the full-scale steps 50-163 uV (release 660-1730 uV).
    * - R24
      - Planted faults stop testing once the blocks are drawn.
      - medium
      - The mirror and bias faults patch the drawing script and the netlist alike and are built by
        ``make build/layout/NAME.gds``, in the block's own configuration, aimed at its own row.
      - Sign-off run: mirror slip caught by mirror_ratio (4.571 at every corner), bias slip by
-       bias_compliance (5.8-7.1 LSB), array slip by lvs, decoder slip by the decoder bench.
+       bias_compliance (5.8-7.1 LSB) and by fs_rout_high (0.58-5.56 MOhm), array slip by lvs,
+       decoder slip by the decoder bench.
+   * - R25
+     - The decoder runs from its gate netlist, so signoff's table reads "met on the schematic".
+     - medium
+     - signoff/dac_decoder.view.toml gives dac_decoder the routed GDS (pins copied onto metal,
+       labels as the netlist's ports, flow/pins.py) and the flow's final netlist converted by
+       synth/gate2spice.tcl (taps and fill dropped, the clock buffers kept) as its schematic, with
+       parasitics "c"; ``make signoff`` builds it first (``make routed``). The nodesets come from
+       the routed gates (buffers pass through) and are mapped onto the extracted nets, each checked
+       to exist (bench::decoder_nodes; four tcltest cases on tests/cases/routed-decoder.spice and
+       extracted-decoder.spice). The stale checks of benches/decoder.sh and flow/run.sh stay
+       against the yosys netlist.
+     - Sign-off run: signoff's table reads "met" on every row. decoder_delta_lsb, now between
+       operating points of the stand-in and the extracted decoder at the same gmin, 3.4e-7 to
+       9.3e-7 LSB. The extracted decoder's junctions needed gmin 1e-12 S in its decks and every core
+       node set from the stand-in's point (notes/failures.md). That gmin, in compliance's decks
+       too, adds its conductance to the output: fs_shift_lsb 0.104-0.121 and fs_shift_low_lsb
+       0.189-0.223 LSB against 0.099-0.116 and 0.168-0.202 in the drawn core's first sign-off run. The routed decoder couples LE's fall and D's move
+       into OUT for under 1 ns (fullscale's feedthrough_na_high and _low, 11.7-30.8 nA), so the
+       full-scale rise is judged until LE falls for the next update.
    * - R26
      - The run-time budget does not close.
      - medium
-     - A table of CPU-minutes by bench and corner in the README (doc/cpu_minutes.tcl); CI's wall
-       time on a fresh clone.
-     - Sign-off run: moolat 142.4 CPU-minutes against the release's 178; fullscale 23.3, over the
-       15 that new runs may add (signoff/pending, runtime_fullscale), while the code sweeps took
-       58 off (R12). CI run: 1073 s on 8 cores, within the aim of 30 minutes.
+     - A table of CPU-minutes by bench and corner (below, doc/cpu_minutes.tcl); CI's wall time on a
+       fresh clone.
+     - Sign-off run: moolat 135.6 CPU-minutes against the release's 178, with the routed decoder
+       extracted; fullscale 15.4, over the 15 that new runs may add (signoff/pending,
+       runtime_fullscale). CI run: 1774 s on 8 cores, within 30 minutes.
+   * - R27
+     - Power-up is not run: its peak sunk current (28-33 uA on the release) and settling.
+     - medium
+     - benches/powerup.tcl in ``make dynamics``: VDD and DUMP ramped from 0 in 10 us at code 128,
+       both ranges, from every node at 0 V, the reference behind a compliance that follows its own
+       supply.
+     - Dynamics run: settled 39.7 to 44.1 us after the ramp, both ranges; peak sunk current 26.1 to 37.6 uA at high range against 15.7 uA settled (low range 15.6 to 20.4 against 3.9). VBC waits near 0.07 V until IREF has charged VBN.
 
 The dump-gate level
 -------------------
@@ -253,12 +324,13 @@ are not kept; the figures below are those runs' printouts as the review reported
      - VDG sags 0.19-0.23 V at a 255 to 0 step with 1.7 pF on it.
      - medium
      - VDG's MOS decoupling raised to about 5 pF.
-     - Full-scale rerun: vdg_sag_mv 84-99 mV at the four corners; both full-scale rows met.
+     - Sign-off run: vdg_sag_mv_high and _low 83-99 mV at the four corners; both full-scale rows
+       met.
    * - V2
      - The sag leaves a carry tail of -0.598 LSB at ss, low range, settling in 0.49 us.
      - medium
      - The same decoupling.
-     - Sign-off run: settle_low 0.123-0.202 us at the four corners.
+     - Sign-off run: settle_low 0.123-0.203 us at the four corners.
    * - V3
      - The full-scale bench's window after 255 to 0 ended before the limit, so a slow step could
        not be told from a settled one.
@@ -277,7 +349,7 @@ are not kept; the figures below are those runs' printouts as the review reported
        0.2 ns, the driver row's delay.
      - low
      - None yet: the S dip it makes is small and both settling rows are met.
-     - Sign-off run: s_dip_mv 8.4-12.8 mV. signoff/pending, both_off_time.
+     - Sign-off run: s_dip_mv_high and _low 8.4-12.8 mV. signoff/pending, both_off_time.
    * - V6
      - BT's dump gate is at VDD, not VDG, which the netlist's comment did not say.
      - low
@@ -407,10 +479,11 @@ rows, ratio 3.94 to 4.06, array_inl 0.8 LSB. The blocks' own rows held at every 
 switches_inl at most 3.0e-6 LSB, mirror_ratio 3.9992 to 3.9994, bias_compliance 0.153 to 0.187 LSB
 (VDG 1.08 V at sf_1v6_hot to 1.42 V at fs_1v6_cold, 4.80-4.85 uA), dumpdrive_levels at most
 1.3e-5 mV (rise 0.55-0.99 ns, fall 0.20-0.44 ns). At the cold corners the low range's M1 misses
-vdsat + 100 mV by up to 14.4 mV (m1_margin_mv, ff_1v6_cold), as at ss; its full scale still moves
-at most 0.246 LSB over 0.35-1.2 V (sf_1v6_cold). vdg_sag_mv 82-104 mV, s_dip_mv 8.4-14.2 mV,
-glitch_fc -29 to +63 fC, and the full-scale steps' vbn_kick_uv at most 213 uV (sf_1v6_hot). No
-block stopped working, so no case is listed.
+vdsat + 100 mV by up to 14.4 mV (m1_margin_mv_low, ff_1v6_cold), as at ss; its full scale still
+moves at most 0.246 LSB over 0.35-1.2 V (sf_1v6_cold). vdg_sag_mv_high and _low 82-104 mV,
+s_dip_mv_high and _low 8.4-14.2 mV, glitch_fc_high and _low -29 to +63 fC, and the full-scale steps'
+vbn_kick_uv_high and _low at most 213 uV (sf_1v6_hot). No block stopped working, so no case is
+listed.
 
 The model
 ---------
@@ -433,7 +506,7 @@ Planted faults
 
 Each is a patch under tests/faults that signoff applies to a copy; its first lines say that it is a
 deliberate test bug. A patch of a drawn block changes its drawing script and its netlist alike, so
-lvs still matches, and is built by ``make build/layout/NAME.gds``. Sign-off run: all four caught.
+lvs still matches, and is built by ``make build/layout/NAME.gds``. Sign-off run: all five caught.
 
 .. list-table::
    :header-rows: 1
@@ -449,6 +522,9 @@ lvs still matches, and is built by ``make build/layout/NAME.gds``. Sign-off run:
      - 280 copies in dac_bias's PMOS mirror where it has 28, so the VBC diode carries ten times its
        current
      - bias_compliance (dac_bias): 5.8-7.1 LSB, limit 0.5
+   * - bias_mirror_ten_times, as bias_mirror_fs_rout
+     - the same patch, named by the model's row in signoff/moolat.toml
+     - fs_rout_high (moolat): 0.58-5.56 MOhm, limit 13.6
    * - drain_on_neighbour_track
      - one unit's drain drawn onto its neighbour's group track
      - lvs (dac_array)
@@ -462,13 +538,193 @@ Budgets revised
 The architecture's budgets were revised from what the first cut measured; the sign-off run's
 figures:
 
-- VBC time constant <= 0.3 us: vbc_tau_us at most 0.142 us (ss, low range).
+- VBC time constant <= 0.3 us: vbc_tau_us_low at most 0.141 us (ss, low range).
 - IQ share of the mirror 3 uA: the 24 range unit-equivalents carry 24 x 125 nA to VDD at high
   range; iq 7.94 uA high against 1.27 uA low. The bias's share of 4 uA is missed by 0.8 uA, the
   VDG replica (V4).
 - Both switches of a pair off for at most 0.2 ns: missed with the driver row, 0.66-1.43 ns (V5);
-  s_dip_mv, the largest dip of a switched group's S node below both its settled levels, is
-  8.4-12.8 mV at the four corners.
-- The carry glitch, printed by step as glitch_fc (the integral of the load current's departure
-  from its final value over the first 100 ns): -21 to +50 fC, against -137 to -380 fC in the
-  release, whose group nets swung between OUT and the dump side.
+  s_dip_mv_high and _low, the largest dip of a switched group's S node below both its settled
+  levels, is 8.4-12.8 mV at the four corners.
+- The carry glitch, printed by step as glitch_fc_high and _low (the integral of the load current's
+  departure from its final value over the first 100 ns): -21 to +50 fC, against -137 to -380 fC in
+  the release, whose group nets swung between OUT and the dump side.
+
+Runs and run time
+-----------------
+
+Figures that the sign-off run prints beside its rows, over the four corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - figure
+     - sign-off run
+   * - sequential placement, INL (inl_seq_lsb_high and _low)
+     - 0.78 to 1.00 LSB
+   * - sequential placement, DNL (dnl_seq_lsb_high and _low)
+     - 0.44 to 0.57 LSB
+   * - decoder_delta_lsb, stand-in against the extracted decoder
+     - 2.9e-07 to 1.3e-06 LSB
+   * - newton_per_code (inl)
+     - 19.6 to 50.8
+   * - VBN over the sweep (vbn_shift_uv_high and _low)
+     - at most 0.0003 uV
+   * - unit output resistance at OUT = 0.35 V (unit_rout_gohm_high, _low)
+     - 4.54 to 5.65 GOhm, 15.3 to 17.3 GOhm
+   * - M1 margin (m1_margin_mv_high, _low)
+     - 24.5 to 40.7 mV, -13.6 to 0.3 mV
+   * - M2 margin (m2_margin_mv_high, _low)
+     - 28.0 to 67.5 mV, 89.1 to 122.7 mV
+   * - switch margin at 1.2 V (s_margin_mv_high, _low)
+     - 489 to 612 mV, 554 to 684 mV
+   * - low range full-scale change over OUT (fs_shift_low_lsb)
+     - 0.189 to 0.223 LSB
+   * - 127 to 128: VBN kick (vbn_kick_uv_high and _low)
+     - 5.7 to 9.4 uV
+   * - 127 to 128: VBC kick (vbc_kick_mv_high and _low)
+     - 0.14 to 0.30 mV
+   * - 127 to 128: VBC recovery (vbc_tau_us_high and _low)
+     - 0.010 to 0.141 us
+   * - 127 to 128: S dip (s_dip_mv_high and _low)
+     - 8.4 to 12.8 mV
+   * - 127 to 128: glitch (glitch_fc_high and _low)
+     - -21 to +50 fC
+   * - full scale: VBN kick (vbn_kick_uv_high and _low)
+     - 50 to 163 uV
+   * - full scale: VBC kick (vbc_kick_mv_high and _low)
+     - 1.5 to 4.4 mV
+   * - full scale: VDG sag (vdg_sag_mv_high and _low)
+     - 83 to 99 mV
+   * - full scale: kick as LE falls and D moves (feedthrough_na_high and _low)
+     - 11.7 to 30.9 nA
+   * - full scale: error at the limit (error_at_limit_lsb_high and _low)
+     - -0.061 to +0.013 LSB
+   * - full-scale output resistance (fs_rout_mohm_high, _low)
+     - 40.2 to 49.1 MOhm, 86 to 114 MOhm
+
+gradient_units is 256 in every run. The values of each corner are in build/signoff/NAME/spec
+(table.md, values.csv and each run's command.log) after a run.
+
+CPU-minutes by bench and corner, from the span of each run folder (``tclsh doc/cpu_minutes.tcl
+build/signoff/moolat``; every ngspice run holds one thread), beside the drawn core's first
+sign-off run and the release's:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 11 11 11 11 12 11 11
+
+   * - bench
+     - tt
+     - ss
+     - ss_hot
+     - ff
+     - total
+     - first drawn
+     - release
+   * - fullscale
+     - 3.3
+     - 5.6
+     - 3.1
+     - 3.3
+     - 15.4
+     - 23.3
+     - -
+   * - inl
+     - 8.0
+     - 7.5
+     - 6.8
+     - 7.2
+     - 29.4
+     - 20.9
+     - 42
+   * - inl_mc (50 samples)
+     - -
+     - 51.1
+     - -
+     - -
+     - 51.1
+     - 54.1
+     - 59
+   * - step
+     - 3.4
+     - 3.3
+     - 3.2
+     - 3.3
+     - 13.2
+     - 11.8
+     - 25
+   * - model
+     - 1.6
+     - 1.9
+     - 1.4
+     - 1.4
+     - 6.2
+     - 8.2
+     - 19
+   * - sfdr (50 samples)
+     - 7.2
+     - -
+     - -
+     - -
+     - 7.2
+     - 10.3
+     - 18
+   * - compliance (1.6 V)
+     - 1.1
+     - 2.0
+     - 2.3
+     - 1.4
+     - 6.9
+     - 5.3
+     - 15 with ratio, iq and flow
+   * - ratio
+     - 0.7
+     - 0.6
+     - 0.7
+     - 0.8
+     - 2.9
+     - 4.5
+     -
+   * - iq
+     - 2.3
+     - -
+     - -
+     - -
+     - 2.3
+     - 2.2
+     -
+   * - decoder and flow
+     - 1.0
+     - -
+     - -
+     - -
+     - 1.0
+     - 1.7
+     -
+   * - moolat, all
+     -
+     -
+     -
+     -
+     - 135.6
+     - 142.4
+     - 178
+
+Every whole-DAC bench now holds the routed decoder's extracted netlist. A point with it from the
+decoder's nodeset alone took up to 716 Newton iterations, so each such deck first takes the
+stand-in's operating point at its code and sets every core node from it (bench::core_nodeset).
+inl takes 8.5 CPU-minutes more than in the first drawn-core run (its eight added points of the
+stand-in, the core's set-up and the extracted decoder), and fullscale fell from 23.3 to 15.4, which is still over the 15 that the drawn core's new runs may add
+(R26, signoff/pending runtime_fullscale). The faults add 305 s of wall time after the rows, four
+corners of the model bench for fs_rout_high.
+
+The release is commit 2d64f81, before the core was drawn: ``signoff run --release`` on
+signoff/dac_array.toml and signoff/moolat.toml, 2026-12-22 from 02:37 to 03:02 UTC, each SIGNOFF
+PASS, with only the array drawn. No release has been run on the drawn core. signoff/pending holds
+no row of the specification. Its rows of the project's own are budgets of the architecture and the
+findings owed to later work.
+
+The CI run took 1774 s on 8 cores, within the 30 minutes allowed but with little to spare: the rows
+took 1275 s, and the full-scale bench's four runs, whose rows come last, started after every other
+bench. The configuration now includes the project's rows first.

@@ -189,7 +189,9 @@ Each: what failed, its cause, its fix. Newest last.
   range, and 716 with gmin stepping (104 s) at ff, high range. VBN and VBC set as well helped at
   low range (29 iterations) but sent tt's high range into gmin stepping (396 against 39). Fix: every
   node of the analog core is set from the stand-in's operating point at the code (bench::core_nodeset),
-  23 iterations and 14 s at ff, high range; and the long single runs are listed first.
+  23 iterations and 14 s at ff, high range. CI then took 1774 s, with the full-scale bench's four
+  runs started last (signoff starts the benches in the order of the rows). Fix: the project's rows
+  are included first.
 - **decoder_delta_lsb printed 0**: echo gives six digits, 1e-4 LSB at high range. Fix: the currents
   are printed to the start-up file's ten digits (bench::printed).
 - **With the routed decoder, fullscale's settle_low_us read 6.40 us at tt** (the row's limit is 6).
