@@ -10,16 +10,17 @@ sixteenth group, whose last unit is always dumped. All 256 unit sources sit in o
 complete Latin square, so every group holds one unit in each row and each column of the array,
 and a linear or quadratic threshold gradient cancels within each group. There is no trim.
 
-Every unit is an NMOS source (12/6 um, weak inversion in both ranges) under a cascode (2/3 um).
-Each group's drains meet at a differential NMOS switch that steers the group to OUT or to DUMP.
-A cascoded input mirror of 8 (high range) or 32 (low range) unit-equivalents sets VBN from the
+Every unit is an NMOS source (12/6 um, weak inversion in both ranges) under a cascode (2/3 um). Each
+group's drains meet at a differential NMOS switch that steers the group to OUT or to DUMP. A
+cascoded input mirror of 8 (high range) or 32 (low range) unit-equivalents sets VBN from the
 reference; a replica of 30 unit currents sets the cascode bias VBC, so it follows the range. A
 thermometer decoder in SystemVerilog, synthesised to sky130_fd_sc_hd, drives the switches through
 one transparent latch a line (sky130_fd_sc_hd__dlxbp_1), so all switches move together when LE
-rises. The out switches' gates swing between VSS and VDD; the dump switches' gates swing between
-VSS and VDG, the gate voltage of a replica dump switch on a unit-source copy (1.12-1.37 V at the four corners),
-through a row of 19 inverters supplied from VDG (dac_dumpdrive). A dumped group's drains then sit
-near OUT, and a full-scale step moves them by at most 0.13 V, so little charge couples into VBN.
+rises. The out switches' gates swing between VSS and VDD; the dump switches' gates swing between VSS
+and VDG, the gate voltage of a replica dump switch on a unit-source copy (1.12-1.37 V at the four
+corners), through a row of 19 inverters supplied from VDG (dac_dumpdrive). A dumped group's drains
+then sit near OUT, and a full-scale step moves them by at most 0.13 V, so little charge couples into
+VBN.
 
 The analog core (array, switch row, driver row, mirror and bias) is drawn in Magic Tcl on the
 kit's device generators, and the decoder is placed and routed by the kit's OpenROAD flow. Every
@@ -28,18 +29,18 @@ top level that joins them is not drawn and carries estimated wire loads.
 
 Figures here name the run that made them:
 
-- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit
-  deb5775 with an empty HOME, 2026-12-23 from 00:25 to 00:54 UTC: ``signoff run`` of every
-  configuration in signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS.
+- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit deb5775
+  with an empty HOME, 2026-12-23 from 00:25 to 00:54 UTC: ``signoff run`` of every configuration in
+  signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS.
 - *The dynamics run*: ``make dynamics`` of 2026-12-23 from 01:03 to 01:17 UTC on the files of commit
-  deb5775 (a comment of signoff/moolat.benches.toml aside): ``signoff sim`` of crossings/dynamics.toml, the range, supply and power-up
-  benches at the four corners of the sign-off run and the noise bench at tt and ss, on the same
-  netlists.
+  deb5775 (a comment of signoff/moolat.benches.toml aside): ``signoff sim`` of
+  crossings/dynamics.toml, the range, supply and power-up benches at the four corners of the
+  sign-off run and the noise bench at tt and ss, on the same netlists.
 - *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
   benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
-  fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners
-  that the sign-off run leaves out. The analog core was extracted and the decoder ran from its
-  gate netlist.
+  fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners that
+  the sign-off run leaves out. The analog core was extracted and the decoder ran from its gate
+  netlist.
 
 Block diagram
 -------------
@@ -796,8 +797,8 @@ row of the design's own holds the high range's to the compliance limit as the mo
 The sfdr bench drives the model with a coherent record, 41 cycles of a full-scale sine in 4096
 updates at 100 kS/s (1000.98 Hz), reads the output once an update at the end of its period, and
 takes SFDR from a radix-2 FFT (tcl/spectrum.tcl) as the fundamental against the largest other bin.
-The SFDR figure is therefore a static one. The model carries neither the groups' switching charge nor
-VBN's dynamics, and an integrating TIA that averages each update would see the steps' charge as
+The SFDR figure is therefore a static one. The model carries neither the groups' switching charge
+nor VBN's dynamics, and an integrating TIA that averages each update would see the steps' charge as
 well.
 
 Plots

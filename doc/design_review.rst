@@ -16,19 +16,20 @@ Runs named here:
   each configuration SIGNOFF PASS, on the files of commit e3d4b3e, with the decoder from its gate
   netlist.
 - *The dynamics run*: ``make dynamics`` of 2026-12-23 from 01:03 to 01:17 UTC on the files of commit
-  deb5775 (a comment of signoff/moolat.benches.toml aside): range, supply and power-up at the four corners, noise at tt and ss.
+  deb5775 (a comment of signoff/moolat.benches.toml aside): range, supply and power-up at the four
+  corners, noise at tt and ss.
 - *The release's sign-off run*: ``make signoff`` of 2026-12-22, started 02:10 UTC, on commit
   e4c82ac, with only the array drawn, the switches, mirror and bias from their schematics.
 - *The tenth run*: ``signoff sim`` of inl and step at tt with ``MOOLAT_TOL_SCALE=10`` (every
   tolerance a tenth), 2026-12-21 23:48 UTC, extracted array.
-- *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of
-  2026-12-21 23:48 UTC.
-- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit
-  deb5775, 2026-12-23 from 00:24 UTC: exit 0 after 1774 s on 8 cores.
+- *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of 2026-12-21
+  23:48 UTC.
+- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit deb5775,
+  2026-12-23 from 00:24 UTC: exit 0 after 1774 s on 8 cores.
 - *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
   benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
-  fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners
-  that the sign-off run leaves out. The analog core was extracted and the decoder ran from its gate
+  fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners that
+  the sign-off run leaves out. The analog core was extracted and the decoder ran from its gate
   netlist.
 
 First round
@@ -59,7 +60,8 @@ First round
        plus dVt, reads it back and needs exactly 256 units, one per (r, c) (tcl/bench.tcl); on the
        extracted array each M1 is the device with a diffusion on the labelled net xu_RR_CC_n and its
        gate on VBN. tcltest reads xu_08_09 as (8, 9). Schematic run against release's sign-off run at tt.
-     - gradient_units = 256 in every bench run of the release's sign-off, array and crossing runs. Extracted
+     - gradient_units = 256 in every bench run of the release's sign-off, array and crossing runs.
+       Extracted
        and schematic INL at tt agree within 1.3e-6 LSB at every code (Latin square, both ranges, and
        the sequential placement at high range; the schematic run's low-range sequential sweep did
        not finish, below). A scratch layout with one unit's M1 drawn at w = 13 um extracted that
@@ -164,7 +166,8 @@ Second round
        SYNTH_NETLIST_FILES with every cell don't-touch, so the flow does not synthesise again. The
        flow bench lists the cells the flow added, fails if a gate cell lost its name or type, and
        runs tests/dac_decoder_tb.sv on the flow's final netlist.
-     - The release's sign-off run: the decoder bench passes on the RTL and the gate netlist (0 of 263,681
+     - The release's sign-off run: the decoder bench passes on the RTL and the gate netlist (0 of
+       263,681
        vectors each) and the flow bench on the final netlist (decoder_failures 0). The flow added
        292 cells: 3 clkbuf_8 on LE, 30 taps and 259 fill; all 40 gate cells kept their names and
        types (dlxbp_1 latches included).
@@ -179,7 +182,8 @@ Second round
      - The pin table states setup 5 ns before LE falls, hold 1 ns, LE high 5 ns;
        constraints/dac_decoder.sdc holds them. The flow must time them and fail on an untimed latch
        input.
-     - The release's sign-off run, flow bench (OpenSTA on the routed decoder with its extracted parasitics,
+     - The release's sign-off run, flow bench (OpenSTA on the routed decoder with its extracted
+       parasitics,
        slow ss_100C_1v60 and fast ff_n40C_1v95 Liberty, 5 % derate): all 20 latches timed,
        untimed_latch_inputs 0 (the bench exits non-zero on any); setup slack 4.51 ns, hold slack
        0.49 ns, LE pulse slack 4.47 ns. A copy with one input's delays removed gave 1 untimed
@@ -205,10 +209,12 @@ signoff/pending under their ids.
    * - R17
      - A RANGE change at code 255 is neither run nor stated (17.6-29.5 us on the release).
      - medium
-     - ``make dynamics`` runs benches/range.tcl at the four corners outside CI (crossings/dynamics.toml):
+     - ``make dynamics`` runs benches/range.tcl at the four corners outside CI
+       (crossings/dynamics.toml):
        one transient with RANGE high to low and back by LE at code 255, each direction judged to
        0.5 LSB of the range it goes to, against a row of the project's own, range_settle <= 40 us.
-     - Dynamics run: range_settle 24.7 to 29.5 us at the four corners (limit 40, met), high to low 17.4 to 21.1 us; VBN moves by 52 to 65 mV. The release gave 17.6-29.5 us.
+     - Dynamics run: range_settle 24.7 to 29.5 us at the four corners (limit 40, met), high to low
+       17.4 to 21.1 us. VBN moves by 52 to 65 mV. The release gave 17.6-29.5 us.
    * - R18
      - The carry is not the slowest step: 0 to 255 at high range settled in 2.63-6.10 us on the
        release, against 2 us.
@@ -242,7 +248,9 @@ signoff/pending under their ids.
      - medium
      - benches/supply.tcl in ``make dynamics``: VDD and DUMP from 1.8 to 1.6 V and back, each edge
        in 1 us, code 255, both ranges, at each corner's process and temperature.
-     - Dynamics run: supply_step_lsb_high and _low 1.84 to 3.37 LSB, during the 1 us edges; back within 0.5 LSB 0.89 to 1.18 us after the return edge; at 1.6 V the current differs by at most 0.17 LSB from that at 1.8 V.
+     - Dynamics run: supply_step_lsb_high and _low 1.84 to 3.37 LSB, during the 1 us edges. The
+       output is back within 0.5 LSB 0.89 to 1.18 us after the return edge, and at 1.6 V it differs
+       by at most 0.17 LSB from its value at 1.8 V.
    * - R22
      - The plan has no power-down, and a wrist-worn front end sleeps between LED phases.
      - high
@@ -281,13 +289,14 @@ signoff/pending under their ids.
        extracted-decoder.spice). The stale checks of benches/decoder.sh and flow/run.sh stay
        against the yosys netlist.
      - Sign-off run: signoff's table reads "met" on every row. decoder_delta_lsb, now between
-       operating points of the stand-in and the extracted decoder at the same gmin, 3.4e-7 to
-       9.3e-7 LSB. The extracted decoder's junctions needed gmin 1e-12 S in its decks and every core
-       node set from the stand-in's point (notes/failures.md). That gmin, in compliance's decks
-       too, adds its conductance to the output: fs_shift_lsb 0.104-0.121 and fs_shift_low_lsb
-       0.189-0.223 LSB against 0.099-0.116 and 0.168-0.202 in the drawn core's first sign-off run. The routed decoder couples LE's fall and D's move
-       into OUT for under 1 ns (fullscale's feedthrough_na_high and _low, 11.7-30.8 nA), so the
-       full-scale rise is judged until LE falls for the next update.
+       operating points of the stand-in and the extracted decoder at the same gmin, 2.9e-7 to 1.3e-6
+       LSB. The extracted decoder's junctions needed gmin 1e-12 S in its decks and every core node
+       set from the stand-in's point (notes/failures.md). That gmin, in compliance's decks too, adds
+       its conductance to the output: fs_shift_lsb 0.104-0.121 and fs_shift_low_lsb 0.189-0.223 LSB
+       against 0.099-0.116 and 0.168-0.202 in the drawn core's first sign-off run. The routed
+       decoder couples LE's fall and D's move into OUT for under 1 ns (fullscale's
+       feedthrough_na_high and _low, 11.7-30.9 nA), so the full-scale rise is judged until LE falls
+       for the next update.
    * - R26
      - The run-time budget does not close.
      - medium
@@ -302,7 +311,9 @@ signoff/pending under their ids.
      - benches/powerup.tcl in ``make dynamics``: VDD and DUMP ramped from 0 in 10 us at code 128,
        both ranges, from every node at 0 V, the reference behind a compliance that follows its own
        supply.
-     - Dynamics run: settled 39.7 to 44.1 us after the ramp, both ranges; peak sunk current 26.1 to 37.6 uA at high range against 15.7 uA settled (low range 15.6 to 20.4 against 3.9). VBC waits near 0.07 V until IREF has charged VBN.
+     - Dynamics run: settled 39.7 to 44.1 us after the ramp, both ranges. Peak sunk current 26.1 to
+       37.6 uA at high range against 15.7 uA settled (low range 15.6 to 20.4 against 3.9). VBC waits
+       near 0.07 V until IREF has charged VBN.
 
 The dump-gate level
 -------------------
@@ -713,11 +724,11 @@ sign-off run and the release's:
 
 Every whole-DAC bench now holds the routed decoder's extracted netlist. A point with it from the
 decoder's nodeset alone took up to 716 Newton iterations, so each such deck first takes the
-stand-in's operating point at its code and sets every core node from it (bench::core_nodeset).
-inl takes 8.5 CPU-minutes more than in the first drawn-core run (its eight added points of the
-stand-in, the core's set-up and the extracted decoder), and fullscale fell from 23.3 to 15.4, which is still over the 15 that the drawn core's new runs may add
-(R26, signoff/pending runtime_fullscale). The faults add 305 s of wall time after the rows, four
-corners of the model bench for fs_rout_high.
+stand-in's operating point at its code and sets every core node from it (bench::core_nodeset). inl
+takes 8.5 CPU-minutes more than in the first drawn-core run (its eight added points of the stand-in,
+the core's set-up and the extracted decoder), and fullscale fell from 23.3 to 15.4, which is still
+over the 15 that the drawn core's new runs may add (R26, signoff/pending runtime_fullscale). The
+faults add 305 s of wall time after the rows, four corners of the model bench for fs_rout_high.
 
 The release is commit 2d64f81, before the core was drawn: ``signoff run --release`` on
 signoff/dac_array.toml and signoff/moolat.toml, 2026-12-22 from 02:37 to 03:02 UTC, each SIGNOFF

@@ -156,11 +156,11 @@ the end. It took 1774 s on 8 cores for commit deb5775 (doc/design_review.rst, ru
 
 ## Layout of the repository
 
-spice/ the circuits, one subcircuit a file; layout/ the blocks' Magic scripts; model/ the
-Verilog-A model; rtl/ and synth/ the decoder and its synthesis; flow/ the decoder's place and
-route; constraints/ the decoder's timing; tcl/ placement, linearity, the SFDR measurement and what
-the benches share; benches/ the sign-off benches; tests/ tcltest, the decoder's SystemVerilog bench
-and the planted faults; signoff/ the configurations (moolat and the five drawn blocks), the locked
-limits and the pending list; crossings/ the configurations of `make crossings` and `make dynamics`; doc/datasheet.rst
-the datasheet, doc/plots/ its plots and their generator; doc/design_review.rst the design review
-table; notes/failures.md the design failures met.
+spice/ the circuits, one subcircuit a file; layout/ the blocks' Magic scripts; model/ the Verilog-A
+model; rtl/ and synth/ the decoder and its synthesis; flow/ the decoder's place and route;
+constraints/ the decoder's timing; tcl/ placement, linearity, the SFDR measurement and what the
+benches share; benches/ the sign-off benches; tests/ tcltest, the decoder's SystemVerilog bench and
+the planted faults; signoff/ the configurations (moolat and the five drawn blocks), the locked
+limits and the pending list; crossings/ the configurations of `make crossings` and `make dynamics`;
+doc/datasheet.rst the datasheet, doc/plots/ its plots and their generator; doc/design_review.rst the
+design review table; notes/failures.md the design failures met.
