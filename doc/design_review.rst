@@ -738,4 +738,4 @@ findings owed to later work.
 
 The CI run took 1774 s on 8 cores, within the 30 minutes allowed but with little to spare: the rows
 took 1275 s, and the full-scale bench's four runs, whose rows come last, started after every other
-bench. The configuration now includes the project's rows first.
+bench. Neither the order of the benches nor that of the included files changed signoff's order.

@@ -190,8 +190,8 @@ Each: what failed, its cause, its fix. Newest last.
   low range (29 iterations) but sent tt's high range into gmin stepping (396 against 39). Fix: every
   node of the analog core is set from the stand-in's operating point at the code (bench::core_nodeset),
   23 iterations and 14 s at ff, high range. CI then took 1774 s, with the full-scale bench's four
-  runs started last (signoff starts the benches in the order of the rows). Fix: the project's rows
-  are included first.
+  runs started last. Neither listing the benches nor including the project's rows first changed
+  signoff's order (inl and inl_mc still started first), so both were left as they were.
 - **decoder_delta_lsb printed 0**: echo gives six digits, 1e-4 LSB at high range. Fix: the currents
   are printed to the start-up file's ten digits (bench::printed).
 - **With the routed decoder, fullscale's settle_low_us read 6.40 us at tt** (the row's limit is 6).
