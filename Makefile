@@ -23,7 +23,7 @@ typical: layout model routed
 
 # not in CI: once, and after a change that moves a corner
 crossings: layout model routed
-	$(SIGNOFF) sim crossings/moolat.toml ratio compliance step fullscale --corner $(CROSSINGS)
+	$(SIGNOFF) sim crossings/moolat.toml ratio compliance step fullscale_high fullscale_low --corner $(CROSSINGS)
 	$(SIGNOFF) sim crossings/dac_array.toml array --corner $(CROSSINGS)
 	$(SIGNOFF) sim crossings/dac_switches.toml switches --corner $(CROSSINGS)
 	$(SIGNOFF) sim crossings/dac_mirror.toml mirror --corner $(CROSSINGS)

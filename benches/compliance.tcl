@@ -40,7 +40,7 @@ bench::main {
             [list [headroom_saves $pick] "dc vout 0.35 1.2 0.01" "wrdata $dir/compliance_$range.data vout#branch" \
                 "destroy all" "alter vout dc = 0.35" "op" {*}[headroom_lines low $pick] \
                 "alter vout dc = 1.2" "op" {*}[headroom_lines high $pick] \
-                "alter vout dc = 0.6" "op" "let fs = -vout#branch" "echo figure fs06 \$&fs"] stand-in]
+                "alter vout dc = 0.6" "op" "let fs = -vout#branch" "echo figure fs06 \$&fs"] stand-in [bench::sweep_init]]
         # the DAC sinks what the source delivers, so vout#branch is negative
         set i [bench::sunk [dict get [bench::read_data $dir/compliance_$range.data] vout#branch]]
         if {[llength $i] != 86} { error "compliance: [llength $i] points in the sweep, not 86" }

@@ -22,7 +22,7 @@ proc range_source {first second} {
 bench::main {
     set dir [bench::env SIGNOFF_DIR]
     set dclog [bench::settled range_dc 255]
-    lassign [bench::echoed $dclog i_high i_low vbn_high vbn_low vbc_high] high low vbn_high vbn_low vbc_high
+    lassign [bench::echoed $dclog i_high i_low vbn_high vbn_low] high low vbn_high vbn_low
     if {$high <= 0 || $low <= 0} { error "range: code 255 sinks $high A (high) and $low A (low)" }
 
     set t1 [expr {$t0 + 1e-9 * $hold}]
@@ -30,8 +30,7 @@ bench::main {
     set deck $dir/range.sp
     bench::write $deck [join [list [bench::head "range: code 255, RANGE high to low and back by LE" tran] \
         [bench::dut] [bench::tia_load] [bench::updates 255 200 255 [expr {200 + $hold}] 255] \
-        [range_source 200 [expr {200 + $hold}]] [bench::decoder_nodeset 255 1] \
-        ".nodeset v(xdut.vbn)=$vbn_high v(xdut.vbc)=$vbc_high" \
+        [range_source 200 [expr {200 + $hold}]] [bench::decoder_gmin] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
         "save vload#branch xdut.vbn" "tran 1n $stop 0 $tmax" "wrdata $dir/range.data vload#branch xdut.vbn" \
         "rusage totiter tranpoints" ".endc" ".end"] \n]

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] .. tcl bench.tcl]
 
 # the step runs from 1.8 V at every corner and leaves the corner's own vdd unused. The shared
-# procedures (the settled point, the nodeset, the drivers) take their supply from SIGNOFF_VDD, so it
+# procedures (the settled point, the drivers) take their supply from SIGNOFF_VDD, so it
 # is set to 1.8 V here.
 set ::env(SIGNOFF_VDD) 1.8
 set dip 1.6
@@ -26,12 +26,10 @@ bench::main {
     set dclog [bench::settled supply_dc 255]
 
     foreach range {high low} level {1 0} {
-        lassign [bench::echoed $dclog i_$range vbn_$range vbc_$range] fin vbn vbc
+        lassign [bench::echoed $dclog i_$range] fin
         if {$fin <= 0} { error "supply: code 255 sinks $fin A at $range range" }
         set lsb [expr {$fin / 255.0}]
 
-        # VBN and VBC are set from the settled point as well: with the decoder's nodes alone the low
-        # range's operating point fell back to a transient one at tt.
         # IREF comes from outside, so it keeps its own ideal source at 1.8 V; the logic's high inputs
         # follow the supply, as a driver on the same rail would
         set lines [list [bench::head "supply: VDD and DUMP 1.8 V to $dip V and back, code 255, $range range" tran] \
@@ -39,7 +37,7 @@ bench::main {
             "xdut vdd 0 dump out iref range le d7 d6 d5 d4 d3 d2 d1 d0 moolat" [bench::tia_load]]
         for {set b 0} {$b < 8} {incr b} { lappend lines [bench::driven d$b $supply] }
         lappend lines [bench::driven le $supply] [bench::driven range [expr {$level ? $supply : 0}]] \
-            [bench::decoder_nodeset 255 $level] ".nodeset v(xdut.vbn)=$vbn v(xdut.vbc)=$vbc"
+            [bench::decoder_gmin]
 
         set deck $dir/supply_$range.sp
         bench::write $deck [join [list {*}$lines ".control" "set num_threads=1" "set wr_singlescale" \

@@ -161,125 +161,13 @@ proc bench::subckt_lines {text name} {
     return $out
 }
 
-# logic levels of the decoder with LE = 1 (transparent latches), from its gate netlist
-variable bench::cell_logic {
-    inv_1   {1 {!$a}}
-    nand2_1 {2 {!($a && $b)}}
-    nand3_1 {3 {!($a && $b && $c)}}
-    nor2_1  {2 {!($a || $b)}}
-    nor3_1  {3 {!($a || $b || $c)}}
-    and3_1  {3 {$a && $b && $c}}
-    or3_1   {3 {$a || $b || $c}}
-    a21o_1  {3 {($a && $b) || $c}}
-    o21a_1  {3 {($a || $b) && $c}}
-    clkbuf_8 {1 {$a}}
-    dlxbp_1 {2 {$a}}
-}
-
-# the inner nodes of a cell driving y: a transparent dlxbp_1's storage, the first stage of a
-# buffer or of a gate with an output inverter
-proc bench::inner_nodes {cell y} {
-    set n [expr {!$y}]
-    switch $cell {
-        dlxbp_1 { return [list a_27_47# 0 a_193_47# 1 a_299_47# $n a_560_47# $y a_716_21# $n a_1124_47# $y] }
-        clkbuf_8 { return [list a_110_47# $n] }
-        and3_1 { return [list a_27_47# $n] }
-        or3_1 { return [list a_29_53# $n] }
-        a21o_1 { return [list a_81_21# $n] }
-        o21a_1 { return [list a_79_21# $n] }
-    }
-    return {}
-}
-
-proc bench::decoder_levels {text code range} {
-    variable cell_logic
-    set level [dict create le 1 range_i $range]
-    for {set b 0} {$b < 8} {incr b} { dict set level d$b [expr {($code >> $b) & 1}] }
-    set gates [bench::subckt_lines $text dac_decoder]
-    if {![llength $gates]} { error "bench: no dac_decoder in the netlist" }
-    set nodes [dict create]
-    set left [llength $gates]
-    while {$left} {
-        set before $left
-        set left 0
-        foreach g $gates {
-            set cell [string map {sky130_fd_sc_hd__ ""} [lindex $g end]]
-            if {![dict exists $cell_logic $cell]} { error "bench: decoder cell [lindex $g end] has no logic here" }
-            lassign [dict get $cell_logic $cell] inputs function
-            set pins [lrange $g 1 end-1]
-            set in [lrange $pins 0 $inputs-1]
-            if {[dict exists $level [lindex $pins end]]} continue
-            if {[llength [lmap p $in {if {[dict exists $level $p]} continue; set p}]]} { incr left; continue }
-            lassign [lmap p $in {dict get $level $p}] a b c
-            set y [expr "($function) ? 1 : 0"]
-            if {$cell eq "dlxbp_1"} {
-                dict set level [lindex $pins end-1] $y
-                dict set level [lindex $pins end] [expr {!$y}]
-            } else {
-                dict set level [lindex $pins end] $y
-            }
-            foreach {node v} [bench::inner_nodes $cell $y] { dict set nodes [lindex $g 0].$node $v }
-        }
-        if {$left == $before} { error "bench: the decoder's logic does not settle (a loop or an undriven input)" }
-    }
-    dict for {net v} $level {
-        if {![regexp {^(d\d|range_i|le)$} $net]} { dict set nodes $net $v }
-    }
-    return $nodes
-}
-
-# the decoder's gates as routed, the final netlist that `make routed` converts
-variable bench::routed_gates [file join $bench::root build decoder dac_decoder_routed.spice]
-
-# the level of every decoder node at a code, by its name below the decoder's instance. The levels
-# come from the gates; where the netlist holds the decoder extracted, flat, a gate's inner node
-# x56.a_560_47# is the net x56_a_560_47, and each node must be one of its nets.
-proc bench::decoder_nodes {gates netlist code range} {
-    set lines [bench::subckt_lines $netlist dac_decoder]
-    if {![llength $lines]} { error "bench: no dac_decoder in the netlist" }
-    if {[llength [lsearch -all -glob -index end $lines sky130_fd_sc_hd__*]]} {
-        return [bench::decoder_levels $netlist $code $range]
-    }
-    if {$gates eq ""} { error "bench: the decoder is extracted, and its gates as routed are missing (make routed)" }
-    set nets [dict create]
-    foreach w $lines {
-        foreach net [lrange $w 1 end] {
-            if {[string first = $net] < 0} { dict set nets $net 1 }
-        }
-    }
-    regexp -line {(?i)^\.subckt\s+dac_decoder\s+(.*)$} [regsub -all {\n\+} $netlist " "] -> ports
-    foreach port [string tolower $ports] { dict set nets $port 1 }
-    set out [dict create]
-    dict for {node l} [bench::decoder_levels $gates $code $range] {
-        set net [string map {. _ # ""} $node]
-        if {![dict exists $nets $net]} { error "bench: the extracted decoder has no net $net (from $node)" }
-        dict set out $net $l
-    }
-    return $out
-}
-
 # gmin at ngspice's default in every deck with the transistor decoder. The extracted decoder has
 # junction areas, which the kit's cell netlists lack, and at 1e-15 S (1e-14 too) its operating
 # point fell back to a transient one; at 1e-12 S it took 39 iterations.
+# no nodeset: ngspice clears each nodeset's row by walking every node, at each Newton load while the
+# nodesets hold; the 662 of a whole-DAC deck made a load 0.6 s against 7 ms without them.
 proc bench::decoder_gmin {} {
     return ".options gmin=1e-12"
-}
-
-# .nodeset of every decoder node at a code, from the decoder as signoff holds it, with the decoder's
-# gmin; a port is the top level's net of the same name
-proc bench::decoder_nodeset {code range} {
-    variable routed_gates
-    set text [bench::slurp [bench::env SIGNOFF_NETLIST]]
-    regexp -line {(?i)^\.subckt\s+dac_decoder\s+(.*)$} [regsub -all {\n\+} $text " "] -> ports
-    set ports [string tolower $ports]
-    set gates [expr {[file exists $routed_gates] ? [bench::slurp $routed_gates] : ""}]
-    set v [bench::vdd]
-    set words {}
-    dict for {node l} [bench::decoder_nodes $gates $text $code $range] {
-        set path [expr {$node in $ports ? "xdut.$node" : "xdut.xdec.$node"}]
-        lappend words [format "v(%s)=%g" $path [expr {$l ? $v : 0}]]
-    }
-    return ".nodeset [join $words]\n[bench::decoder_gmin]"
 }
 
 # each unit source M1 and cascode M2 of dac_array, as the netlist holds them: instances xu_RR_CC
@@ -451,19 +339,22 @@ proc bench::write {path text} {
     close $f
 }
 
-# signoff's start-up file less its HSPICE compatibility, for the code sweeps. Under ngbehavior=hsa
-# ngspice solves every point of a DC sweep from a cold start and reorders the matrix, where it
-# otherwise starts each point from the last: a sweep took four times as long, its currents equal
-# within 1e-6 LSB (notes/failures.md). The operating points of decoder_delta_lsb keep the file whole.
+# signoff's start-up file with Spectre compatibility in place of HSPICE's, for the sweeps. Under
+# ngbehavior=hsa ngspice solves every point of a DC sweep from a cold start and reorders the matrix,
+# where it otherwise starts each point from the last: a sweep took four times as long. With no
+# compatibility mode it keeps every binning model of the kit in each device: 40 s to expand the
+# whole DAC against 2 s, and each device's mismatch drawn in another order, another sample of the
+# same seed. Spectre compatibility keeps only the bins in use, as hsa does, and starts each point
+# from the last; a mismatch sample's sweep equals hsa's within 5e-7 LSB (notes/failures.md).
 proc bench::sweep_init {} {
     set dir [file join [bench::env SIGNOFF_DIR] sweep_init]
     file mkdir $dir
     set lines [split [bench::slurp [file join [bench::env SPICE_USERINIT_DIR] .spiceinit]] \n]
-    set kept [lsearch -all -inline -not -regexp $lines {^set ngbehavior=}]
-    if {[llength $kept] == [llength $lines]} {
-        error "bench: signoff's start-up file sets no ngbehavior: the code sweeps' copy is not needed"
+    if {![llength [lsearch -all -regexp $lines {^set ngbehavior=}]]} {
+        error "bench: signoff's start-up file sets no ngbehavior: the sweeps' copy is not needed"
     }
-    bench::write [file join $dir .spiceinit] [join $kept \n]
+    set lines [lmap line $lines {regsub {^set ngbehavior=.*} $line "set ngbehavior=spe"}]
+    bench::write [file join $dir .spiceinit] [join $lines \n]
     return $dir
 }
 
@@ -490,8 +381,8 @@ proc bench::ngspice {deck {init ""}} {
             error "bench: ngspice output of $deck, line $i: $line"
         }
     }
-    if {$init ne "" && ![string match "*No compatibility mode selected*" [bench::slurp $log]]} {
-        error "bench: $deck ran in a compatibility mode (see $log)"
+    if {$init ne "" && ![regexp -line {^Note: Compatibility modes selected: spe\s*$} [bench::slurp $log]]} {
+        error "bench: $deck ran in another compatibility mode than spe (see $log)"
     }
     return $log
 }
@@ -571,51 +462,25 @@ proc bench::sunk {branch} {
     return [lmap v $branch {expr {-$v}}]
 }
 
-# a deck of the whole DAC at a code, the gradient applied and read back. The transistor decoder
-# has its nodes set from the code, so that the first operating point needs no gmin stepping; a
-# sweep takes the stand-in (a sweep point with the nodeset took three times the iterations, and
-# the low range fell into gmin stepping at every point without it).
-proc bench::decoder_deck {name kind code range lines control {decoder transistor}} {
+# a deck of the whole DAC at a code, the gradient applied and read back; a sweep takes the
+# stand-in (with the transistor decoder the low range fell into gmin stepping at every point) and
+# the sweeps' start-up file as init
+proc bench::decoder_deck {name kind code range lines control {decoder transistor} {init ""}} {
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::vdd]
     set deck "$dir/$name.sp"
     if {$decoder eq "stand-in"} {
         set head [bench::head "$name: code $code, range $range, the logic's stand-in" $kind [bench::logic_stand_in]]
-        set nodeset [bench::decoder_gmin]
     } else {
         set head [bench::head "$name: code $code, range $range, transistor decoder" $kind]
-        set nodeset "[bench::decoder_nodeset $code $range]\n[bench::core_nodeset $name $code $range]"
     }
     bench::write $deck [join [list $head [bench::dut] [bench::code_sources $code] \
-        [bench::driven range [expr {$range ? $vdd : 0}]] [bench::driven le $vdd] $nodeset {*}$lines \
+        [bench::driven range [expr {$range ? $vdd : 0}]] [bench::driven le $vdd] [bench::decoder_gmin] {*}$lines \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
         {*}$control ".endc" ".end"] \n]
-    set log [bench::ngspice $deck]
+    set log [bench::ngspice $deck $init]
     bench::check_readback $log [bench::shifts latin] latin
     return $log
-}
-
-# .nodeset of every node of the analog core from the stand-in's operating point at the code. With
-# the extracted decoder, the decoder's nodeset alone took 716 Newton iterations and gmin stepping
-# (104 s) at ff, high range, code 255, and VBN and VBC set as well did not help; with every core
-# node set it took 23 (14 s).
-proc bench::core_nodeset {name code range} {
-    set dir [bench::env SIGNOFF_DIR]
-    set log [bench::decoder_deck ${name}_core dc $code $range [list [bench::tia_load]] \
-        [list op "print all > $dir/${name}_core.txt"] stand-in]
-    set words {}
-    foreach line [split [bench::slurp $dir/${name}_core.txt] \n] {
-        if {![regexp {^(xdut\.\S+) = (\S+)$} $line -> node v] || [string match *#* $node] ||
-            [string match xdut.xdec.* $node]} continue
-        if {![string is double -strict $v]} { error "bench: $name: node $node is '$v' at the stand-in's point" }
-        lappend words "v($node)=$v"
-    }
-    if {[llength $words] < 100} { error "bench: $name: [llength $words] core nodes read from the stand-in's point" }
-    set lines {}
-    for {set k 0} {$k < [llength $words]} {incr k 8} {
-        lappend lines "[expr {$k ? "+" : ".nodeset"}] [join [lrange $words $k $k+7]]"
-    }
-    return [join $lines \n]
 }
 
 # a deck of the whole DAC for the code sweeps: the decoder's stand-in, the codes from vcode, RANGE
@@ -651,7 +516,7 @@ proc bench::update_run {name title range updates stop tmax nodes} {
     set deck "$dir/$name.sp"
     bench::write $deck [join [list [bench::head "$title, $range range" tran] \
         [bench::dut] [bench::tia_load] [bench::updates {*}$updates] [bench::driven range [expr {$level * [bench::vdd]}]] \
-        [bench::decoder_nodeset [lindex $updates 0] $level] [bench::core_nodeset $name [lindex $updates 0] $level] \
+        [bench::decoder_gmin] \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
         "save vload#branch $nodes" "tran 1n $stop 0 $tmax" "wrdata $dir/$name.data vload#branch $nodes" \
         ".endc" ".end"] \n]

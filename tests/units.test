@@ -42,38 +42,6 @@ test units-no-array {a netlist with no dac_array is rejected} -body {
     rejection "* nothing\n.end"
 } -result {bench: no dac_array in the netlist}
 
-test decoder-levels-127 {the decoder's logic at code 127, low range} -body {
-    set l [bench::decoder_levels [netlist spice/dac_decoder.spice] 127 0]
-    lmap k {sw0 sw6 sw7 sw14 sw_n7 sw15 sw18 rng rng_n} {dict get $l $k}
-} -result {1 1 0 0 1 1 1 0 1}
-
-test decoder-levels-latch {a latch's storage nodes follow its output} -body {
-    set l [bench::decoder_levels [netlist spice/dac_decoder.spice] 128 1]
-    list [dict get $l sw7] [dict get $l x47.a_560_47#] [dict get $l x47.a_716_21#]
-} -result {1 1 0}
-
-test decoder-nodes-extracted {the routed gates' levels on the extracted decoder's flat nets} -body {
-    set n [bench::decoder_nodes [netlist tests/cases/routed-decoder.spice] \
-        [netlist tests/cases/extracted-decoder.spice] 2 0]
-    lmap k {clknet_0_le xclkbuf_0_le_a_110_47 n0 sw16 x54_a_560_47 x54_a_716_21 sw15 x55_a_1124_47} {dict get $n $k}
-} -result {1 0 0 0 0 1 0 0}
-
-test decoder-nodes-schematic {a netlist that holds the gates keeps each inner node below its cell} -body {
-    set n [bench::decoder_nodes "" [netlist tests/cases/routed-decoder.spice] 1 0]
-    list [dict get $n x55.a_560_47#] [dict get $n xclkbuf_0_le.a_110_47#] [dict exists $n x55_a_560_47]
-} -result {1 0 0}
-
-test decoder-nodes-missing {an inner node missing from the extracted decoder is rejected} -body {
-    set x [regsub -all -line {^X\d+ .*x55_a_716_21.*$} [netlist tests/cases/extracted-decoder.spice] ""]
-    catch {bench::decoder_nodes [netlist tests/cases/routed-decoder.spice] $x 1 0} m
-    set m
-} -result {bench: the extracted decoder has no net x55_a_716_21 (from x55.a_716_21#)}
-
-test decoder-nodes-no-gates {an extracted decoder without the routed gates is rejected} -body {
-    catch {bench::decoder_nodes "" [netlist tests/cases/extracted-decoder.spice] 1 0} m
-    set m
-} -result {bench: the decoder is extracted, and its gates as routed are missing (make routed)}
-
 proc coupled {lines} {
     return ".subckt dac_array T1 T2 B0 VBN VBC VSS\n[join $lines \n]\n.ends"
 }
@@ -132,12 +100,12 @@ proc sweep_init {case} {
     return $m
 }
 
-test sweep-init {the code sweeps' start-up file: signoff's, less its ngbehavior line} -body {
+test sweep-init {the sweeps' start-up file: signoff's, with Spectre compatibility for HSPICE's} -body {
     sweep_init spiceinit-hsa
-} -result "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n\n"
+} -result "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=spe\nset numdgt=10\n\n"
 
 test sweep-init-none {a start-up file with no ngbehavior line is rejected} -body {
     sweep_init spiceinit-plain
-} -result {bench: signoff's start-up file sets no ngbehavior: the code sweeps' copy is not needed}
+} -result {bench: signoff's start-up file sets no ngbehavior: the sweeps' copy is not needed}
 
 cleanupTests

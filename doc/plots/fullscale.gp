@@ -1,4 +1,4 @@
-# fullscale.png, made here from fullscale/{tt,ff}/fullscale_{high,low}.data through tables.tcl
+# fullscale.png, made here from fullscale_{high,low}/{tt,ff}/fullscale_{high,low}.data through tables.tcl
 set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output "fullscale.png"
 set multiplot layout 2,1 title sprintf("moolat full-scale steps 0 to 255 and back, TIA load\nsign-off run of %s", run)

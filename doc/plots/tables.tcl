@@ -76,7 +76,7 @@ foreach corner {tt ss ss_hot ff} {
 # full-scale steps: error against full scale, then against zero, in LSB (a 255th of full scale)
 foreach corner {tt ff} {
     foreach range {high low} {
-        set dir [file join $spec fullscale $corner]
+        set dir [file join $spec fullscale_$range $corner]
         set final [lindex [bench::echoed [file join $dir fullscale_dc.log] i_$range] 0]
         set lsb [expr {$final / 255.0}]
         set path [file join $dir fullscale_$range.data]

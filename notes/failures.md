@@ -199,14 +199,45 @@ Each: what failed, its cause, its fix. Newest last.
   latches hold kicked OUT by up to 17 nA (0.5 LSB is 15.3 nA) for under 1 ns, and the bench took the
   last excursion before the next update's LE rise. Cause: the extracted decoder couples its
   inputs' edges into the switch lines. Fix: the rise is judged until LE falls for the next update,
-  and the kick is printed apart as feedthrough_na_high and _low.
+  and the kick is printed apart (feedthrough_na).
+
+## Run time
+- **CI took 1872 s on the landing's machine and 2370 s in a second run here**, over its 30
+  minutes. Three causes, each measured on decks of the sign-off run; the fixes follow.
+- **The nodesets cost more than they saved.** An operating point with the extracted decoder and
+  662 nodesets spent 14 s in 24 Newton loads, 0.6 s a load against 7 ms without nodesets. Cause:
+  ngspice clears each nodeset's matrix row by walking every node (10,589 here), at every load while
+  the nodesets hold. At gmin 1e-12 S they are not needed: without them the 32 operating points of
+  decoder_delta_lsb at the four corners converged in 42 to 794 iterations (gmin stepping in 10),
+  none fell back to a transient one, and their currents moved by at most 5e-14 A (4e-7 LSB at
+  high range); the twelve starting points of the range and supply benches converged too. Fix: no
+  nodesets in the whole-DAC benches; the decoder's levels and their mapping onto the extracted
+  nets, which served only the nodesets, are gone with their tests. inl at tt took 229 s against 477.
+- **A sweep without a compatibility mode spent 41 of its 52 s reading the netlist** (an inl_mc
+  sample). Cause: ngspice drops the kit's unused binning models from each device only under HSPICE
+  or Spectre compatibility, so every device carried every bin. It also drew each device's mismatch
+  in another order than signoff's hsa does, so a seed gave another sample (0.52 LSB apart at a
+  code, sample 1 at ss), while without mismatch the two agree within 1.1e-5 LSB. Fix: the sweeps
+  run under ngbehavior=spe, which drops the unused bins as hsa does and, unlike hsa, starts each
+  point from the last. The sample took 38 s and equals hsa's within 5e-7 LSB; its figures moved
+  (worst INL of 50 samples 0.30 LSB before). The compliance sweeps, which ran under hsa, take the
+  same file: 33 s against 81 at tt.
+- **The full-scale bench ran last, alone.** signoff starts benches in the order of the rows that
+  read them, locked rows first, so fullscale's four runs of about six minutes (its two ranges in
+  turn) held four of the eight workers while the rest stood idle. Fix: a bench a range,
+  fullscale_high and fullscale_low, eight runs of about three and a half minutes side by side.
+- **A looser charge tolerance was tried and dropped.** chgtol at ngspice's default of 1e-14 C took
+  the high range's full-scale transient from 156 s to 59 s at tt, but moved its rise from 0.089 to
+  0.077 us and the current by up to 1.7 LSB during the step (1e-15: 96 s, 0.86 LSB), so the
+  tolerances stay those of design review R3.
 
 ## Long records (make dynamics)
 - **The range bench's first window ran up to the second update** and failed at tt: LE's falling
   edge kicks the sunk current by 0.8 LSB of the low range (24 nA) for about 60 ps (1.0 LSB at ff).
   Fix: the window ends 200 ns before the second update.
 - **The supply bench's low-range operating point fell back to a transient one at tt** with the
-  decoder's nodeset alone. Fix: VBN and VBC are set from the settled point too (range as well).
+  decoder's nodeset alone. Fix: VBN and VBC were set from the settled point too (range as well);
+  since the nodesets were dropped (Run time, above) both points converge without any.
 - **concat split deck lines at their spaces**, and ngspice read "40n" as a command. Fix: the lines
   are built with list.
 
