@@ -29,13 +29,14 @@ top level that joins them is not drawn and carries estimated wire loads.
 
 Figures here name the run that made them:
 
-- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit deb5775
-  with an empty HOME, 2026-12-23 from 00:25 to 00:54 UTC: ``signoff run`` of every configuration in
+- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit f1c9d62
+  with an empty HOME, 2026-12-23 from 04:35 to 04:57 UTC: ``signoff run`` of every configuration in
   signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS.
-- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 01:03 to 01:17 UTC on the files of commit
-  deb5775 (a comment of signoff/moolat.benches.toml aside): ``signoff sim`` of
-  crossings/dynamics.toml, the range, supply and power-up benches at the four corners of the
-  sign-off run and the noise bench at tt and ss, on the same netlists.
+- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 04:59 to 05:13 UTC on the files of commit
+  f1c9d62: ``signoff sim`` of crossings/dynamics.toml, the range, supply and power-up benches at
+  the four corners of the sign-off run and the noise bench at tt and ss, on the same netlists.
+  Every figure equals that of the previous dynamics run (commit deb5775, with nodesets) to the
+  digits given here.
 - *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
   benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
   fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners that
@@ -193,7 +194,7 @@ parameters from block runs on the same netlists. Every figure is from the sign-o
      - INL <= 1 and DNL <= 0.5 LSB; low range, ss, 1.6 V, 0 C; 50 samples
      - >= 45 of 50
      - -
-     - 50 of 50; INL at most 0.302 LSB, DNL at most 0.258 LSB
+     - 50 of 50; INL at most 0.341 LSB, DNL at most 0.275 LSB
      - extracted
    * - full-scale change over OUT
      - OUT 0.35 to 1.2 V, high range, 1.6 V, every corner
@@ -210,7 +211,7 @@ parameters from block runs on the same netlists. Every figure is from the sign-o
    * - settling, 127 to 128
      - to 0.5 LSB, low range
      - <= 6 us
-     - 0.157 us
+     - 0.156 us
      - 0.203 us (ff)
      - extracted
    * - settling, 0 to 255 and 255 to 0
@@ -222,7 +223,7 @@ parameters from block runs on the same netlists. Every figure is from the sign-o
    * - settling, 0 to 255 and 255 to 0
      - to 0.5 LSB, low range, the worse of the two (a row of the design's own)
      - <= 6 us
-     - 0.193 us
+     - 0.192 us
      - 0.225 us (ss_hot)
      - extracted
    * - full-scale ratio
@@ -340,11 +341,11 @@ Other figures of the same run, at tt unless a corner range is given:
      - 1.12 V (ff) to 1.37 V (ss)
    * - the bias's own current (dac_bias bench, 1.6 V)
      - 4.81 to 4.84 uA over the four corners
-   * - VDG's sag at a full-scale step (fullscale bench)
+   * - VDG's sag at a full-scale step (fullscale_high and fullscale_low benches)
      - 83 to 99 mV over the four corners
    * - dump-gate driver delay (dac_dumpdrive bench)
      - rise 0.59 to 0.89 ns and fall 0.20 to 0.44 ns over the four corners
-   * - kick at OUT as LE falls and D moves with the latches holding (fullscale bench)
+   * - kick at OUT as LE falls and D moves with the latches holding (fullscale_high and _low)
      - 20 nA high, 25 nA low, under 1 ns wide (12 to 31 nA over the four corners)
 
 Crossings
@@ -492,7 +493,7 @@ switches are both off. Sign-off run, 127 to 128, each range settled to 0.5 LSB:
      - S dip, mV (high / low)
      - VBN kick, uV (high / low)
    * - tt
-     - 0.028 / 0.157
+     - 0.028 / 0.156
      - -10 / +35
      - 12.8 / 8.8
      - 9.0 / 6.3
@@ -535,12 +536,12 @@ and back, the worse of the two settling times:
      - VBC kick, mV (high / low)
    * - tt
      - 0.099
-     - 0.193
+     - 0.192
      - 101 / 99
      - 2.8 / 2.6
    * - ss
      - 0.105
-     - 0.157
+     - 0.156
      - 141 / 50
      - 3.7 / 1.5
    * - ss_hot
@@ -550,7 +551,7 @@ and back, the worse of the two settling times:
      - 1.9 / 3.7
    * - ff
      - 0.090
-     - 0.214
+     - 0.213
      - 60 / 163
      - 2.6 / 4.4
 
@@ -828,7 +829,8 @@ build/signoff/moolat and build/layout.
 
 .. figure:: plots/fullscale.png
 
-   The steps from 0 to 255 and back of both ranges into the TIA load (fullscale bench).
+   The steps from 0 to 255 and back of both ranges into the TIA load (fullscale_high and
+   fullscale_low benches).
 
 .. figure:: plots/compliance.png
 

@@ -9,23 +9,26 @@ their run time.
 
 Runs named here:
 
-- *The sign-off run*: ``make signoff`` inside the CI run, 2026-12-23 from 00:25 to 00:54 UTC:
+- *The sign-off run*: ``make signoff`` inside the CI run, 2026-12-23 from 04:35 to 04:57 UTC:
   ``signoff run`` of every configuration in signoff/ (the five drawn blocks, then moolat), each
   SIGNOFF PASS. Every block, the routed decoder too, is extracted in every transistor bench.
 - *The drawn core's first sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC,
   each configuration SIGNOFF PASS, on the files of commit e3d4b3e, with the decoder from its gate
   netlist.
-- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 01:03 to 01:17 UTC on the files of commit
-  deb5775 (a comment of signoff/moolat.benches.toml aside): range, supply and power-up at the four
-  corners, noise at tt and ss.
+- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 04:59 to 05:13 UTC on the files of commit
+  f1c9d62: range, supply and power-up at the four corners, noise at tt and ss. Its figures equal
+  those of the run of 01:03 UTC on commit deb5775, whose range and supply points started from
+  nodesets, to the digits given here.
 - *The release's sign-off run*: ``make signoff`` of 2026-12-22, started 02:10 UTC, on commit
   e4c82ac, with only the array drawn, the switches, mirror and bias from their schematics.
 - *The tenth run*: ``signoff sim`` of inl and step at tt with ``MOOLAT_TOL_SCALE=10`` (every
   tolerance a tenth), 2026-12-21 23:48 UTC, extracted array.
 - *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of 2026-12-21
   23:48 UTC.
-- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit deb5775,
-  2026-12-23 from 00:24 UTC: exit 0 after 1774 s on 8 cores.
+- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit f1c9d62,
+  2026-12-23 from 04:34 UTC: exit 0 after 1370 s on 8 cores.
+- *The previous CI run*: the same on commit deb5775, 2026-12-23 from 00:24 UTC: exit 0 after 1774 s,
+  with every whole-DAC point started from nodesets and the sweeps under no compatibility mode.
 - *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
   benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
   fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners that
@@ -127,12 +130,14 @@ First round
    * - R12
      - Run time with a fresh operating point at every code.
      - One .dc sweep a range, each point from the last; inl and inl_mc print newton_per_code.
-     - Sign-off run: newton_per_code 19.6-50.8 (inl) and 17.9-30.9 in all 50 inl_mc samples,
+     - Sign-off run: newton_per_code 20.6-39.2 (inl) and 17.9-32.2 in all 50 inl_mc samples,
        within the budget of 80. The release's 76.7-100.7 and the 437.5 of its mismatch sample 44
        had one cause: under the HSPICE compatibility of signoff's start-up file ngspice solves
-       every point of a .dc sweep as a new operating point from a cold start. The code sweeps now
-       read that file less its ngbehavior line (bench::sweep_init, tests/units.test); inl at tt
-       printed every figure as before to the last digit but one (notes/failures.md).
+       every point of a .dc sweep as a new operating point from a cold start. The sweeps now read
+       that file with Spectre compatibility in its place (bench::sweep_init, tests/units.test),
+       which starts each point from the last and, as HSPICE's does, drops the kit's unused binning
+       models; with no compatibility mode each device kept every bin and drew its mismatch in
+       another order, so a seed gave another sample (notes/failures.md, run time).
 
 Second round
 ------------
@@ -155,10 +160,11 @@ Second round
    * - R14
      - The transistor decoder in the 256-code sweeps can't meet the iteration budget.
      - The sweeps keep the stand-in; inl compares it with the transistor decoder by operating points
-       at codes 0, 127, 128 and 255 of both ranges, each with a .nodeset of every decoder node from
-       its code.
-     - decoder_delta_lsb 0.00029-0.00039 LSB at the four corners (plan: 0.01). The nodeset took an
-       operating point from about 5000 Newton iterations to 115-180.
+       at codes 0, 127, 128 and 255 of both ranges.
+     - decoder_delta_lsb 0.00029-0.00039 LSB at the four corners (plan: 0.01) on the decoder's gate
+       netlist, where a .nodeset of every decoder node took a point from about 5000 Newton
+       iterations to 115-180. With the routed decoder extracted and gmin 1e-12 S the points
+       converge without nodesets (R25).
    * - R15
      - The routed decoder is neither the simulated nor the verified one.
      - flow/run.sh synthesises with synth/dac_decoder.tcl, fails unless gate2spice of that netlist
@@ -223,9 +229,9 @@ signoff/pending under their ids.
        0 to 255 and 255 to 0, one transient a range at every corner on the extracted core, the
        carry row's band and load (benches/fullscale.tcl). The windows run past the limits and the
        bench fails if a step has not settled inside its window.
-     - Sign-off run: settle_fs_high 0.090-0.105 us, settle_fs_low 0.157-0.225 us (255 to 0 within
-       0.032 and 0.085 us). error_at_limit_lsb_high and _low -0.061 to +0.012 LSB at the limit's
-       time.
+     - Sign-off run: settle_fs_high 0.090-0.105 us, settle_fs_low 0.156-0.225 us (255 to 0 within
+       0.032 and 0.085 us). error_at_limit_lsb -0.061 to +0.012 LSB at the limit's time (a bench a
+       range since f1c9d62, fullscale_high and fullscale_low).
    * - R19
      - The SFDR figure is static: the model samples the end of each update and carries no
        switching charge.
@@ -283,28 +289,27 @@ signoff/pending under their ids.
      - signoff/dac_decoder.view.toml gives dac_decoder the routed GDS (pins copied onto metal,
        labels as the netlist's ports, flow/pins.py) and the flow's final netlist converted by
        synth/gate2spice.tcl (taps and fill dropped, the clock buffers kept) as its schematic, with
-       parasitics "c"; ``make signoff`` builds it first (``make routed``). The nodesets come from
-       the routed gates (buffers pass through) and are mapped onto the extracted nets, each checked
-       to exist (bench::decoder_nodes; four tcltest cases on tests/cases/routed-decoder.spice and
-       extracted-decoder.spice). The stale checks of benches/decoder.sh and flow/run.sh stay
-       against the yosys netlist.
+       parasitics "c"; ``make signoff`` builds it first (``make routed``). The stale checks of
+       benches/decoder.sh and flow/run.sh stay against the yosys netlist. The nodesets first
+       mapped from the routed gates onto the extracted nets (four tcltest cases) were dropped in
+       f1c9d62: each cost a walk of every node at every Newton load, and at gmin 1e-12 S every
+       point converges without them (notes/failures.md, run time).
      - Sign-off run: signoff's table reads "met" on every row. decoder_delta_lsb, now between
-       operating points of the stand-in and the extracted decoder at the same gmin, 2.9e-7 to 1.3e-6
-       LSB. The extracted decoder's junctions needed gmin 1e-12 S in its decks and every core node
-       set from the stand-in's point (notes/failures.md). That gmin, in compliance's decks too, adds
+       operating points of the stand-in and the extracted decoder at the same gmin, 2.3e-7 to 1.1e-6
+       LSB. The extracted decoder's junctions needed gmin 1e-12 S in its decks (notes/failures.md). That gmin, in compliance's decks too, adds
        its conductance to the output: fs_shift_lsb 0.104-0.121 and fs_shift_low_lsb 0.189-0.223 LSB
        against 0.099-0.116 and 0.168-0.202 in the drawn core's first sign-off run. The routed
-       decoder couples LE's fall and D's move into OUT for under 1 ns (fullscale's
-       feedthrough_na_high and _low, 11.7-30.9 nA), so the full-scale rise is judged until LE falls
-       for the next update.
+       decoder couples LE's fall and D's move into OUT for under 1 ns (feedthrough_na of
+       fullscale_high and fullscale_low, 11.7-30.8 nA), so the full-scale rise is judged until LE
+       falls for the next update.
    * - R26
      - The run-time budget does not close.
      - medium
      - A table of CPU-minutes by bench and corner (below, doc/cpu_minutes.tcl); CI's wall time on a
        fresh clone.
-     - Sign-off run: moolat 135.6 CPU-minutes against the release's 178, with the routed decoder
-       extracted; fullscale 15.4, over the 15 that new runs may add (signoff/pending,
-       runtime_fullscale). CI run: 1774 s on 8 cores, within 30 minutes.
+     - Sign-off run: moolat 102.5 CPU-minutes against the release's 178, with the routed decoder
+       extracted; the full-scale benches 24.1, over the 15 that new runs may add (signoff/pending,
+       runtime_fullscale). CI run: 1370 s on 8 cores, within 30 minutes.
    * - R27
      - Power-up is not run: its peak sunk current (28-33 uA on the release) and settling.
      - medium
@@ -576,9 +581,9 @@ Figures that the sign-off run prints beside its rows, over the four corners:
    * - sequential placement, DNL (dnl_seq_lsb_high and _low)
      - 0.44 to 0.57 LSB
    * - decoder_delta_lsb, stand-in against the extracted decoder
-     - 2.9e-07 to 1.3e-06 LSB
+     - 2.3e-07 to 1.1e-06 LSB
    * - newton_per_code (inl)
-     - 19.6 to 50.8
+     - 20.6 to 39.2
    * - VBN over the sweep (vbn_shift_uv_high and _low)
      - at most 0.0003 uV
    * - unit output resistance at OUT = 0.35 V (unit_rout_gohm_high, _low)
@@ -596,34 +601,34 @@ Figures that the sign-off run prints beside its rows, over the four corners:
    * - 127 to 128: VBC kick (vbc_kick_mv_high and _low)
      - 0.14 to 0.30 mV
    * - 127 to 128: VBC recovery (vbc_tau_us_high and _low)
-     - 0.010 to 0.141 us
+     - 0.012 to 0.141 us
    * - 127 to 128: S dip (s_dip_mv_high and _low)
      - 8.4 to 12.8 mV
    * - 127 to 128: glitch (glitch_fc_high and _low)
      - -21 to +50 fC
-   * - full scale: VBN kick (vbn_kick_uv_high and _low)
+   * - full scale: VBN kick (vbn_kick_uv of fullscale_high and fullscale_low)
      - 50 to 163 uV
-   * - full scale: VBC kick (vbc_kick_mv_high and _low)
+   * - full scale: VBC kick (vbc_kick_mv)
      - 1.5 to 4.4 mV
-   * - full scale: VDG sag (vdg_sag_mv_high and _low)
+   * - full scale: VDG sag (vdg_sag_mv)
      - 83 to 99 mV
-   * - full scale: kick as LE falls and D moves (feedthrough_na_high and _low)
-     - 11.7 to 30.9 nA
-   * - full scale: error at the limit (error_at_limit_lsb_high and _low)
-     - -0.061 to +0.013 LSB
+   * - full scale: kick as LE falls and D moves (feedthrough_na)
+     - 11.7 to 30.8 nA
+   * - full scale: error at the limit (error_at_limit_lsb)
+     - -0.061 to +0.012 LSB
    * - full-scale output resistance (fs_rout_mohm_high, _low)
      - 40.2 to 49.1 MOhm, 86 to 114 MOhm
 
 gradient_units is 256 in every run. The values of each corner are in build/signoff/NAME/spec
 (table.md, values.csv and each run's command.log) after a run.
 
-CPU-minutes by bench and corner, from the span of each run folder (``tclsh doc/cpu_minutes.tcl
-build/signoff/moolat``; every ngspice run holds one thread), beside the drawn core's first
-sign-off run and the release's:
+CPU-minutes by bench and corner in the sign-off run, from the span of each run folder (``tclsh
+doc/cpu_minutes.tcl build/signoff/moolat``; every ngspice run holds one thread), beside the
+previous CI run's folders, the drawn core's first sign-off run and the release's:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 11 11 11 11 12 11 11
+   :widths: 20 8 8 8 8 9 13 10 16
 
    * - bench
      - tt
@@ -631,85 +636,105 @@ sign-off run and the release's:
      - ss_hot
      - ff
      - total
+     - previous
      - first drawn
      - release
-   * - fullscale
-     - 3.3
-     - 5.6
+   * - fullscale_high
      - 3.1
-     - 3.3
-     - 15.4
+     - 2.9
+     - 3.1
+     - 3.0
+     - 12.0
+     - 23.3 (one bench)
      - 23.3
      - -
+   * - fullscale_low
+     - 3.1
+     - 2.9
+     - 3.2
+     - 3.0
+     - 12.1
+     -
+     -
+     -
    * - inl
-     - 8.0
-     - 7.5
-     - 6.8
-     - 7.2
+     - 4.5
+     - 5.0
+     - 4.0
+     - 3.6
+     - 17.1
      - 29.4
      - 20.9
      - 42
    * - inl_mc (50 samples)
      - -
-     - 51.1
+     - 33.1
      - -
      - -
-     - 51.1
+     - 33.1
+     - 51.2
      - 54.1
      - 59
    * - step
-     - 3.4
-     - 3.3
-     - 3.2
-     - 3.3
+     - 3.0
+     - 3.1
+     - 3.0
+     - 2.8
+     - 11.8
      - 13.2
      - 11.8
      - 25
    * - model
-     - 1.6
-     - 1.9
-     - 1.4
-     - 1.4
+     - 1.3
+     - 1.7
+     - 1.0
+     - 1.1
+     - 5.1
      - 6.2
      - 8.2
      - 19
    * - sfdr (50 samples)
-     - 7.2
+     - 7.4
      - -
      - -
      - -
+     - 7.4
      - 7.2
      - 10.3
      - 18
    * - compliance (1.6 V)
+     - 0.2
+     - 0.4
+     - 0.2
+     - 0.2
      - 1.1
-     - 2.0
-     - 2.3
-     - 1.4
      - 6.9
      - 5.3
      - 15 with ratio, iq and flow
    * - ratio
-     - 0.7
-     - 0.6
-     - 0.7
+     - 0.2
+     - 0.1
+     - 0.2
+     - 0.1
      - 0.8
      - 2.9
      - 4.5
      -
    * - iq
-     - 2.3
-     - -
-     - -
-     - -
-     - 2.3
-     - 2.2
-     -
-   * - decoder and flow
      - 1.0
      - -
      - -
      - -
+     - 1.0
+     - 2.3
+     - 2.2
+     -
+   * - decoder and flow
+     - 0.9
+     - -
+     - -
+     - -
+     - 0.9
      - 1.0
      - 1.7
      -
@@ -718,17 +743,30 @@ sign-off run and the release's:
      -
      -
      -
-     - 135.6
+     - 102.5
+     - 143.5
      - 142.4
      - 178
 
-Every whole-DAC bench now holds the routed decoder's extracted netlist. A point with it from the
-decoder's nodeset alone took up to 716 Newton iterations, so each such deck first takes the
-stand-in's operating point at its code and sets every core node from it (bench::core_nodeset). inl
-takes 8.5 CPU-minutes more than in the first drawn-core run (its eight added points of the stand-in,
-the core's set-up and the extracted decoder), and fullscale fell from 23.3 to 15.4, which is still
-over the 15 that the drawn core's new runs may add (R26, signoff/pending runtime_fullscale). The
-faults add 305 s of wall time after the rows, four corners of the model bench for fs_rout_high.
+The previous CI run's own table printed 15.4 for fullscale and 135.6 in all; its run folders span
+23.3 and 143.5, as above. Three changes cut the rows' CPU time by 29 % and their wall time from
+1275 s to 822 s (notes/failures.md, run time):
+
+- No nodesets in the whole-DAC benches. ngspice clears each nodeset's row by walking every node at
+  every Newton load while the nodesets hold, so the 662 of a deck made a load 0.6 s against 7 ms;
+  at gmin 1e-12 S every point converges without them. inl lost its core set-up runs and most of
+  its decoder points' time.
+- The sweeps under Spectre compatibility (bench::sweep_init). With no compatibility mode ngspice
+  kept every binning model of the kit in each device, and reading the netlist took 41 s of an
+  inl_mc sample's 52; the compliance sweeps, which ran under hsa, start each point from the last.
+- The full-scale bench a range a run. signoff starts benches in the order of the rows that read
+  them, locked rows first, so the full-scale runs, whose rows are the project's, start last; as one
+  run a corner they held four workers for about six minutes while four stood idle, and as eight
+  runs they take about three and a half minutes side by side.
+
+The full-scale benches still take 24.1 CPU-minutes, over the 15 that the drawn core's new runs may
+add (R26, signoff/pending runtime_fullscale). The faults add 421 s of wall time after the rows,
+four corners of the model bench for fs_rout_high; the faulted ss_hot run is the longest.
 
 The release is commit 2d64f81, before the core was drawn: ``signoff run --release`` on
 signoff/dac_array.toml and signoff/moolat.toml, 2026-12-22 from 02:37 to 03:02 UTC, each SIGNOFF
@@ -736,6 +774,6 @@ PASS, with only the array drawn. No release has been run on the drawn core. sign
 no row of the specification. Its rows of the project's own are budgets of the architecture and the
 findings owed to later work.
 
-The CI run took 1774 s on 8 cores, within the 30 minutes allowed but with little to spare: the rows
-took 1275 s, and the full-scale bench's four runs, whose rows come last, started after every other
-bench. Neither the order of the benches nor that of the included files changed signoff's order.
+The CI run took 1370 s on 8 cores, within the 30 minutes allowed: the rows took 822 s and the
+faults 421 s. The previous CI run took 1774 s, a second run of commit 6c05c9e 2370 s, and the
+landing of commit d712de6 1872 s, over the 30 minutes.

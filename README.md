@@ -61,8 +61,8 @@ GDS is committed. The last column is each block's drawn size, or "no" where it i
 
 ## Results
 
-From the sign-off run (`make signoff` in CI on a fresh clone of commit deb5775, 2026-12-23 from
-00:25 to 00:54 UTC), in which every configuration ended SIGNOFF PASS. Worst over the four corners
+From the sign-off run (`make signoff` in CI on a fresh clone of commit f1c9d62, 2026-12-23 from
+04:35 to 04:57 UTC), in which every configuration ended SIGNOFF PASS. Worst over the four corners
 (tt 1.8 V 27 C, ss 1.6 V 0 C, ss_hot 1.6 V 70 C, ff 1.98 V 70 C) unless a corner is named, with
 the specification's gradient applied. signoff's table reads "met" on every row.
 
@@ -70,12 +70,12 @@ the specification's gradient applied. signoff's table reads "met" on every row.
 |---|---|---|---|---|
 | inl | <= 0.8 LSB | 0.092 high, 0.098 low | 0.108 | ss, low range |
 | dnl | <= 0.4 LSB | 0.065 high, 0.067 low | 0.074 | ss, low range |
-| mismatch_yield | >= 45 of 50 | - | 50 of 50 (INL at most 0.302 LSB) | ss, low range |
+| mismatch_yield | >= 45 of 50 | - | 50 of 50 (INL at most 0.341 LSB) | ss, low range |
 | compliance, OUT 0.35-1.2 V | <= 0.5 LSB | 0.116 | 0.121 | ff, 1.6 V |
 | settle_high, 127 to 128 | <= 2 us | 0.028 us | 0.048 us | ss |
-| settle_low, 127 to 128 | <= 6 us | 0.157 us | 0.203 us | ff |
+| settle_low, 127 to 128 | <= 6 us | 0.156 us | 0.203 us | ff |
 | settle_fs_high, 0 to 255 and back (the project's) | <= 2 us | 0.099 us | 0.105 us | ss |
-| settle_fs_low, 0 to 255 and back (the project's) | <= 6 us | 0.193 us | 0.225 us | ss_hot |
+| settle_fs_low, 0 to 255 and back (the project's) | <= 6 us | 0.192 us | 0.225 us | ss_hot |
 | range_ratio | 3.94 to 4.06 | 4.0023 | 4.0031 | ss |
 | iq | <= 15 uA | 7.94 uA high, 1.27 uA low | 7.94 uA | tt |
 | model_agreement | <= 0.15 LSB | 0.00019 | 0.00032 | ss |
@@ -93,7 +93,7 @@ the specification's gradient applied. signoff's table reads "met" on every row.
 | dac_mirror | mirror_ratio | 3.94 to 4.06 | 3.9992 to 3.9994 | 13,287 um2 |
 | dac_bias | bias_compliance | <= 0.5 LSB | 0.182 LSB (ss) | 2,076 um2 |
 
-Outside CI, `make dynamics` (2026-12-23, 01:03 to 01:17 UTC, on commit deb5775) gives these at the
+Outside CI, `make dynamics` (2026-12-23, 04:59 to 05:13 UTC, on commit f1c9d62) gives these at the
 four corners, and the noise at tt and ss:
 
 | record | result | limit |
@@ -152,7 +152,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list, signo
 CI prints.
 
 CI (.ci/run) installs what it uses, runs `make test` with an empty HOME, and prints its wall time at
-the end. It took 1774 s on 8 cores for commit deb5775 (doc/design_review.rst, runs and run time).
+the end. It took 1370 s on 8 cores for commit f1c9d62 (doc/design_review.rst, runs and run time).
 
 ## Layout of the repository
 

@@ -212,20 +212,23 @@ Each: what failed, its cause, its fix. Newest last.
   none fell back to a transient one, and their currents moved by at most 5e-14 A (4e-7 LSB at
   high range); the twelve starting points of the range and supply benches converged too. Fix: no
   nodesets in the whole-DAC benches; the decoder's levels and their mapping onto the extracted
-  nets, which served only the nodesets, are gone with their tests. inl at tt took 229 s against 477.
+  nets, which served only the nodesets, are gone with their tests. inl took 3.6-5.0 minutes a
+  corner in the sign-off run against 6.9-8.0.
 - **A sweep without a compatibility mode spent 41 of its 52 s reading the netlist** (an inl_mc
   sample). Cause: ngspice drops the kit's unused binning models from each device only under HSPICE
   or Spectre compatibility, so every device carried every bin. It also drew each device's mismatch
   in another order than signoff's hsa does, so a seed gave another sample (0.52 LSB apart at a
   code, sample 1 at ss), while without mismatch the two agree within 1.1e-5 LSB. Fix: the sweeps
   run under ngbehavior=spe, which drops the unused bins as hsa does and, unlike hsa, starts each
-  point from the last. The sample took 38 s and equals hsa's within 5e-7 LSB; its figures moved
-  (worst INL of 50 samples 0.30 LSB before). The compliance sweeps, which ran under hsa, take the
-  same file: 33 s against 81 at tt.
+  point from the last. The sample took 38 s and equals hsa's within 5e-7 LSB. The 50 samples now
+  draw as under hsa: all 50 pass, the worst INL 0.341 LSB and DNL 0.275 LSB against 0.302 and
+  0.258 before. The compliance sweeps, which ran under hsa, take the same file: 33 s against 81
+  at tt.
 - **The full-scale bench ran last, alone.** signoff starts benches in the order of the rows that
   read them, locked rows first, so fullscale's four runs of about six minutes (its two ranges in
   turn) held four of the eight workers while the rest stood idle. Fix: a bench a range,
-  fullscale_high and fullscale_low, eight runs of about three and a half minutes side by side.
+  fullscale_high and fullscale_low, eight runs of about three minutes side by side. CI then took
+  1370 s (the rows 822 s, the faults 421 s).
 - **A looser charge tolerance was tried and dropped.** chgtol at ngspice's default of 1e-14 C took
   the high range's full-scale transient from 156 s to 59 s at tt, but moved its rise from 0.089 to
   0.077 us and the current by up to 1.7 LSB during the step (1e-15: 96 s, 0.86 LSB), so the
