@@ -41,6 +41,9 @@ bench::main {
         if {$t >= $t1 - $hold_le && $t < $t1} { set feedthrough [expr {max($feedthrough, abs($i - $fin))}] }
     }
     set down [bench::settle $time $sunk $t1 $stop $zero [expr {0.5 * $lsb}]]
+    # switching charge: the larger of the two steps, each from its LE rise to the next LE fall or the end
+    lassign [bench::beyond $time $sunk $t0 [expr {$t1 - $hold_le}] $zero $fin] charge_up peak_up
+    lassign [bench::beyond $time $sunk $t1 $stop $fin $zero] charge_down peak_down
     if {$up >= $t1 - $hold_le - $t0 - 10e-9} { error "fullscale: 0 to 255 did not settle before the next update at $range range" }
     if {$down >= $stop - $t1 - 10e-9} { error "fullscale: 255 to 0 did not settle before the end at $range range" }
     set kn 0.0; set kc 0.0
@@ -63,5 +66,7 @@ bench::main {
     bench::figure vbc_kick_mv [expr {1e3 * $kc}]
     bench::figure vdg_sag_mv [expr {1e3 * $sag}]
     bench::figure feedthrough_na [expr {1e9 * $feedthrough}]
+    bench::figure charge_beyond_fc [expr {1e15 * max($charge_up, $charge_down)}]
+    bench::figure peak_beyond_ua [expr {1e6 * max($peak_up, $peak_down)}]
     bench::figure gradient_units [dict size [bench::units]] %d
 }

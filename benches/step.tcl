@@ -33,6 +33,8 @@ bench::main {
         set band [expr {0.5 * $fin / 128.0}]
         if {$band <= 0} { error "step: code 128 sinks $fin A at $range range" }
         set settle [bench::settle $time $sunk $t0 [expr {$t0 + $stop}] $fin $band]
+        set before [lindex $sunk [lsearch -sorted -real -bisect $time $t0]]
+        lassign [bench::beyond $time $sunk $t0 [expr {$t0 + $stop}] $before $fin] beyond peak_beyond
         set kn 0; set kc 0; set glitch 0.0
         set tp ""
         foreach t $time i $sunk a [dict get $cols xdut.vbn] c [dict get $cols xdut.vbc] {
@@ -57,11 +59,13 @@ bench::main {
         set sdip 0.0
         foreach g $switched { set sdip [expr {max($sdip, [dip $time [dict get $cols xdut.$g] $t0])}] }
         dict set out $range [dict create settle [expr {1e6 * $settle}] kn [expr {1e6 * $kn}] \
-            kc [expr {1e3 * $kc}] tau [expr {1e6 * $tau}] sdip [expr {1e3 * $sdip}] glitch [expr {1e15 * $glitch}]]
+            kc [expr {1e3 * $kc}] tau [expr {1e6 * $tau}] sdip [expr {1e3 * $sdip}] glitch [expr {1e15 * $glitch}] \
+            beyond [expr {1e15 * $beyond}] peak_beyond [expr {1e6 * $peak_beyond}]]
     }
     bench::figure settle_high_us [dict get $out high settle]
     bench::figure settle_low_us [dict get $out low settle]
-    foreach {figure key} {vbn_kick_uv kn vbc_kick_mv kc vbc_tau_us tau s_dip_mv sdip glitch_fc glitch} {
+    foreach {figure key} {vbn_kick_uv kn vbc_kick_mv kc vbc_tau_us tau s_dip_mv sdip glitch_fc glitch
+            charge_beyond_fc beyond peak_beyond_ua peak_beyond} {
         foreach range {high low} { bench::figure ${figure}_$range [dict get $out $range $key] }
     }
     bench::figure gradient_units [dict size [bench::units]] %d

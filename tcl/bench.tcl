@@ -458,6 +458,26 @@ proc bench::settle {time current start stop final band} {
     return [expr {$ta + ($edge - $ia) / ($ib - $ia) * ($tb - $ta) - $start}]
 }
 
+# the current outside the span of two levels, from start to stop: its charge in C (trapezoids) and
+# its peak in A, both as magnitudes
+proc bench::beyond {time current start stop a b} {
+    set lo [expr {min($a, $b)}]
+    set hi [expr {max($a, $b)}]
+    set charge 0.0
+    set peak 0.0
+    set tp ""
+    foreach t $time i $current {
+        if {$t < $start} continue
+        if {$t > $stop} break
+        set e [expr {max($i - $hi, $lo - $i, 0.0)}]
+        if {$tp ne ""} { set charge [expr {$charge + 0.5 * ($e + $ep) * ($t - $tp)}] }
+        set peak [expr {max($peak, $e)}]
+        set tp $t
+        set ep $e
+    }
+    return [list $charge $peak]
+}
+
 proc bench::sunk {branch} {
     return [lmap v $branch {expr {-$v}}]
 }

@@ -91,6 +91,22 @@ test settle-band {half the band takes longer: 0.875} -body {
     bench::settle {0 0.5 1.0 1.5} {1.0 0.5 0.0 0.0} 0 2 0.0 0.125
 } -result 0.875
 
+test beyond-overshoot {a triangle 1 above the upper level, 2 wide: 1 of charge, a peak of 1} -body {
+    bench::beyond {0 1 2 3 4} {0.0 2.0 3.0 2.0 2.0} 0 4 0.0 2.0
+} -result {1.0 1.0}
+
+test beyond-either-side {below the lower level counts too, in either order of the levels} -body {
+    bench::beyond {0 1 2 3} {1.0 -1.0 1.0 1.0} 0 3 2.0 0.0
+} -result {1.0 1.0}
+
+test beyond-window {samples before start and after stop are left out} -body {
+    bench::beyond {0 1 2 3 4 5} {9.0 0.0 0.5 0.0 9.0 9.0} 1 3 0.0 0.25
+} -result {0.25 0.25}
+
+test beyond-inside {a current within the span has none} -body {
+    bench::beyond {0 1 2} {0.1 0.2 0.3} 0 2 0.0 1.0
+} -result {0.0 0.0}
+
 # a start-up file in a folder of tests/cases stands for signoff's; the copy goes to a temporary folder
 proc sweep_init {case} {
     set ::env(SPICE_USERINIT_DIR) [file join $::root tests cases $case]
