@@ -44,16 +44,6 @@ bench::main {
         bench::figure dnl_lsb_$range [dict get $res $range model max_dnl]
         bench::figure transistor_inl_lsb_$range [dict get $res $range transistors max_inl]
     }
-    # full scale: its current at 0.6 V and its output resistance, from the block run
-    foreach range {high low} {
-        set i 0.0; set g 0.0
-        dict for {group ig} [dict get $blocks $range] {
-            if {$group eq "bt"} continue
-            set i [expr {$i + [dict get $ig i]}]
-            set g [expr {$g + [dict get $ig g]}]
-        }
-        bench::figure fs_ua_$range [expr {1e6 * $i}]
-        bench::figure fs_rout_mohm_$range [expr {1e-6 / $g}]
-    }
+    bench::model_full_scale $blocks
     bench::figure gradient_units $units %d
 }

@@ -610,6 +610,21 @@ proc bench::model_card {blocks {tau 100e-9}} {
     return [join $words \n]
 }
 
+# the model's full scale at each range from a block run: its current at 0.6 V and its output
+# resistance, BT apart as in the DAC, printed as fs_ua_RANGE and fs_rout_mohm_RANGE
+proc bench::model_full_scale {blocks} {
+    foreach range {high low} {
+        set i 0.0; set g 0.0
+        dict for {group ig} [dict get $blocks $range] {
+            if {$group eq "bt"} continue
+            set i [expr {$i + [dict get $ig i]}]
+            set g [expr {$g + [dict get $ig g]}]
+        }
+        bench::figure fs_ua_$range [expr {1e6 * $i}]
+        bench::figure fs_rout_mohm_$range [expr {1e-6 / $g}]
+    }
+}
+
 proc bench::model_dut {} {
     return "vdd vdd 0 [bench::vdd]\nndut out vdd 0 range d7 d6 d5 d4 d3 d2 d1 d0 moolat_model"
 }
