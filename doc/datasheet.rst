@@ -29,8 +29,8 @@ top level that joins them is not drawn and carries estimated wire loads.
 
 Figures here name the run that made them:
 
-- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit f1c9d62
-  with an empty HOME, 2026-12-23 from 04:35 to 04:57 UTC: ``signoff run`` of every configuration in
+- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit fadf588
+  with an empty HOME, 2026-12-23 from 06:32 to 06:50 UTC: ``signoff run`` of every configuration in
   signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS.
 - *The dynamics run*: ``make dynamics`` of 2026-12-23 from 04:59 to 05:13 UTC on the files of commit
   f1c9d62: ``signoff sim`` of crossings/dynamics.toml, the range, supply and power-up benches at
@@ -559,6 +559,52 @@ and back, the worse of the two settling times:
 The rise is judged until LE falls for the next update: the routed decoder couples LE's fall and
 D's move, while the latches hold, into OUT for under 1 ns (the kick in the table of other figures).
 
+Switching charge
+----------------
+
+Besides the step itself, a TIA that integrates over an update sees the charge beyond the span of
+the step's two levels: the current above the higher level or below the lower one, from LE's rise
+to the next LE fall or the run's end, taken as a magnitude (bench::beyond). The step bench prints
+it for 127 to 128 (charge_beyond_fc_high and _low, with the peak beyond the span,
+peak_beyond_ua_high and _low), and each full-scale bench the larger of its two steps, 0 to 255
+and 255 to 0 (charge_beyond_fc and peak_beyond_ua). No row holds these; the plan's goal is
+100 fC. Sign-off run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - corner
+     - 127 to 128, fC (high / low)
+     - its peak, uA (high / low)
+     - full scale, fC (high / low)
+     - its peak, uA (high / low)
+   * - tt
+     - 5.6 / 37.6
+     - 0.9 / 1.5
+     - 42 / 75
+     - 24.6 / 25.0
+   * - ss
+     - 15.1 / 24.8
+     - 1.4 / 0.8
+     - 31 / 52
+     - 17.5 / 18.3
+   * - ss_hot
+     - 3.2 / 53.4
+     - 0.5 / 2.3
+     - 30 / 80
+     - 17.9 / 18.8
+   * - ff
+     - 6.0 / 55.4
+     - 0.9 / 2.5
+     - 56 / 98
+     - 31.2 / 31.4
+
+The full-scale peaks come at 255 to 0, about 1 ns after LE rises, 1.1 to 1.4 ns wide at half
+height at high range and 2.2 to 2.4 ns at low (read from the sign-off run's waveforms). The
+design review's own bench gave up to 173 fC at low range for 0 to 127 at ff, a step that no bench
+here runs. The model carries no switching charge (R19).
+
 Range change, supply step and power-up
 --------------------------------------
 
@@ -791,7 +837,8 @@ is a superposition check, because the model's currents come from the same netlis
 sample, so a slip that moves the transistors moves the model with them. The bench therefore also
 prints the model's full-scale output resistance at each range (fs_rout_mohm_high and _low), and a
 row of the design's own holds the high range's to the compliance limit as the model sees it,
-0.85 V over 0.5 LSB of 125 nA, that is at least 13.6 MOhm. The sign-off run gives 40.2 to
+0.85 V over 0.5 LSB of 125 nA, that is at least 13.6 MOhm; the row reads the same figure from the
+model_blocks bench, which runs the model's block run alone. The sign-off run gives 40.2 to
 49.1 MOhm, and the planted bias slip (280 copies in its PMOS mirror) brings it to 0.58 to
 5.56 MOhm.
 

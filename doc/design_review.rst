@@ -2,14 +2,15 @@ moolat design review
 ====================
 
 This is the project's review table. It names each finding of the plan's design review (R1 to R12
-of the first round, R13 to R16 of the second, R17 to R27 of the third) and case 1 of the second
+of the first round, R13 to R16 of the second, R17 to R27 of the third, R28 to R33 of the fourth)
+and case 1 of the second
 review, the findings V1 to V10 of the review of the dump-gate level, with the test or run that
 answers each and that run's result, the planted faults, and the runs behind the figures with
 their run time.
 
 Runs named here:
 
-- *The sign-off run*: ``make signoff`` inside the CI run, 2026-12-23 from 04:35 to 04:57 UTC:
+- *The sign-off run*: ``make signoff`` inside the CI run, 2026-12-23 from 06:32 to 06:50 UTC:
   ``signoff run`` of every configuration in signoff/ (the five drawn blocks, then moolat), each
   SIGNOFF PASS. Every block, the routed decoder too, is extracted in every transistor bench.
 - *The drawn core's first sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC,
@@ -25,8 +26,11 @@ Runs named here:
   tolerance a tenth), 2026-12-21 23:48 UTC, extracted array.
 - *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of 2026-12-21
   23:48 UTC.
-- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit f1c9d62,
-  2026-12-23 from 04:34 UTC: exit 0 after 1370 s on 8 cores.
+- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit fadf588,
+  2026-12-23 from 06:30 UTC: exit 0 after 1172 s on 8 cores.
+- *The runs of f1c9d62, c2c6507 and 97c4728*: the same, from 04:34, 05:13 and 05:46 UTC: exit 0
+  after 1370 s, 1464 s and 1882 s, the last in a slower hour of this machine, all three with the
+  bias fault still on the model bench.
 - *The previous CI run*: the same on commit deb5775, 2026-12-23 from 00:24 UTC: exit 0 after 1774 s,
   with every whole-DAC point started from nodesets and the sweeps under no compatibility mode.
 - *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
@@ -245,8 +249,9 @@ signoff/pending under their ids.
      - medium
      - The model bench prints fs_rout_mohm_high and _low from its block run, and a row of the
        project's own holds fs_rout_mohm_high to the compliance limit seen by the model, 0.85 V over
-       0.5 LSB of 125 nA (fs_rout_high >= 13.6 MOhm). The fault bias_mirror_ten_times names that
-       row too (signoff/moolat.toml).
+       0.5 LSB of 125 nA (fs_rout_high >= 13.6 MOhm). The row reads model_blocks, which runs the
+       same block run alone (bench::model_full_scale), so that its fault does not rerun the model
+       bench's sweeps. The fault bias_mirror_ten_times names that row too (signoff/moolat.toml).
      - Sign-off run: fs_rout_mohm_high 40.2-49.1 MOhm, fs_rout_mohm_low 86-114 MOhm. Under the
        fault, fs_rout_mohm_high 0.58-5.56 MOhm at the four corners: caught.
    * - R21
@@ -307,9 +312,10 @@ signoff/pending under their ids.
      - medium
      - A table of CPU-minutes by bench and corner (below, doc/cpu_minutes.tcl); CI's wall time on a
        fresh clone.
-     - Sign-off run: moolat 102.5 CPU-minutes against the release's 178, with the routed decoder
-       extracted; the full-scale benches 24.1, over the 15 that new runs may add (signoff/pending,
-       runtime_fullscale). CI run: 1370 s on 8 cores, within 30 minutes.
+     - Sign-off run: moolat 124.4 CPU-minutes against the release's 178, with the routed decoder
+       extracted (102.5 in the run of f1c9d62, on a faster hour of the machine); the full-scale
+       benches 31.5 (24.1), over the 15 that new runs may add (signoff/pending, runtime_fullscale).
+       CI run: 1172 s on 8 cores, within 30 minutes.
    * - R27
      - Power-up is not run: its peak sunk current (28-33 uA on the release) and settling.
      - medium
@@ -319,6 +325,53 @@ signoff/pending under their ids.
      - Dynamics run: settled 39.7 to 44.1 us after the ramp, both ranges. Peak sunk current 26.1 to
        37.6 uA at high range against 15.7 uA settled (low range 15.6 to 20.4 against 3.9). VBC waits
        near 0.07 V until IREF has charged VBN.
+
+Fourth round
+------------
+
+The fourth round reviewed the drawn core and the plan for power-down. R28 is answered by the step
+and full-scale benches. R29 to R33 belong to the power-down mode, which is not built, and stand in
+signoff/pending under their ids beside R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - id
+     - finding
+     - test or run
+     - result
+   * - R28
+     - Switching charge at low range is large and printed nowhere (the review's bench: 0 to 127 at
+       low range 91 fC at tt and 173 fC at ff).
+     - step prints charge_beyond_fc_high and _low and peak_beyond_ua_high and _low for 127 to 128;
+       fullscale_high and fullscale_low print charge_beyond_fc and peak_beyond_ua, the larger of
+       their two steps (bench::beyond, four tcltest cases).
+     - Sign-off run: 127 to 128 3.2-15.1 fC at high range and 24.8-55.4 fC at low; full scale
+       29.8-56.5 fC high and 52.3-98.1 fC low, peaks 17.5-31.4 uA. The datasheet states them; no
+       row.
+   * - R29
+     - The held VBN keeps dac_bias running in power-down.
+     - Owed: the pd bench, I(VDD) and I(DUMP) apart at every corner.
+     - Not built (signoff/pending).
+   * - R30
+     - IREF and the diode's own current do not switch together, and an ideal reference into a pin
+       that opens runs away.
+     - Owed: the wake run prints VBN's step as the holds close; the benches' reference gets a
+       compliance and an output capacitance.
+     - Not built (signoff/pending).
+   * - R31
+     - The wake budget leaves out the bias's restart.
+     - Owed: the wake run prints the restart times of DR, VBC and VDG.
+     - Not built (signoff/pending).
+   * - R32
+     - The wake charge counts M1's overlap only.
+     - Owed: VBN isolated across both edges of the N nodes, judged by the wake row.
+     - Not built (signoff/pending).
+   * - R33
+     - VBN can be held at the wrong level.
+     - Owed: the decoder bench's PD cases and a wake right after a RANGE update.
+     - Not built (signoff/pending).
 
 The dump-gate level
 -------------------
@@ -540,7 +593,7 @@ lvs still matches, and is built by ``make build/layout/NAME.gds``. Sign-off run:
      - bias_compliance (dac_bias): 5.8-7.1 LSB, limit 0.5
    * - bias_mirror_ten_times, as bias_mirror_fs_rout
      - the same patch, named by the model's row in signoff/moolat.toml
-     - fs_rout_high (moolat): 0.58-5.56 MOhm, limit 13.6
+     - fs_rout_high (moolat, model_blocks bench): 0.58-5.56 MOhm, limit 13.6
    * - drain_on_neighbour_track
      - one unit's drain drawn onto its neighbour's group track
      - lvs (dac_array)
@@ -623,12 +676,14 @@ gradient_units is 256 in every run. The values of each corner are in build/signo
 (table.md, values.csv and each run's command.log) after a run.
 
 CPU-minutes by bench and corner in the sign-off run, from the span of each run folder (``tclsh
-doc/cpu_minutes.tcl build/signoff/moolat``; every ngspice run holds one thread), beside the
-previous CI run's folders, the drawn core's first sign-off run and the release's:
+doc/cpu_minutes.tcl build/signoff/moolat``; every ngspice run holds one thread), beside the run of
+f1c9d62, the run of deb5775 before it, the drawn core's first sign-off run and the release's. The
+same decks ran about a fifth slower in the sign-off run than in f1c9d62's (inl_mc 39.4 against
+33.1): this machine's speed varies from hour to hour.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 8 8 8 8 9 13 10 16
+   :widths: 18 7 7 7 7 8 9 12 9 16
 
    * - bench
      - tt
@@ -636,104 +691,126 @@ previous CI run's folders, the drawn core's first sign-off run and the release's
      - ss_hot
      - ff
      - total
-     - previous
+     - f1c9d62
+     - deb5775
      - first drawn
      - release
    * - fullscale_high
-     - 3.1
-     - 2.9
-     - 3.1
-     - 3.0
+     - 4.2
+     - 3.8
+     - 4.0
+     - 4.0
+     - 16.0
      - 12.0
      - 23.3 (one bench)
      - 23.3
      - -
    * - fullscale_low
-     - 3.1
-     - 2.9
-     - 3.2
-     - 3.0
+     - 4.1
+     - 3.8
+     - 4.1
+     - 3.5
+     - 15.5
      - 12.1
      -
      -
      -
    * - inl
-     - 4.5
-     - 5.0
-     - 4.0
-     - 3.6
+     - 4.9
+     - 5.5
+     - 4.4
+     - 3.8
+     - 18.6
      - 17.1
      - 29.4
      - 20.9
      - 42
    * - inl_mc (50 samples)
      - -
-     - 33.1
+     - 39.4
      - -
      - -
+     - 39.4
      - 33.1
      - 51.2
      - 54.1
      - 59
    * - step
-     - 3.0
-     - 3.1
-     - 3.0
-     - 2.8
+     - 3.5
+     - 3.7
+     - 3.8
+     - 3.5
+     - 14.6
      - 11.8
      - 13.2
      - 11.8
      - 25
    * - model
-     - 1.3
-     - 1.7
-     - 1.0
-     - 1.1
+     - 1.6
+     - 2.0
+     - 1.2
+     - 1.6
+     - 6.4
      - 5.1
      - 6.2
      - 8.2
      - 19
+   * - model_blocks
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.3
+     - -
+     - -
+     - -
+     - -
    * - sfdr (50 samples)
-     - 7.4
+     - 8.9
      - -
      - -
      - -
+     - 8.9
      - 7.4
      - 7.2
      - 10.3
      - 18
    * - compliance (1.6 V)
+     - 0.3
+     - 0.5
+     - 0.3
      - 0.2
-     - 0.4
-     - 0.2
-     - 0.2
+     - 1.3
      - 1.1
      - 6.9
      - 5.3
      - 15 with ratio, iq and flow
    * - ratio
+     - 0.3
      - 0.2
-     - 0.1
+     - 0.3
      - 0.2
-     - 0.1
+     - 0.9
      - 0.8
      - 2.9
      - 4.5
      -
    * - iq
-     - 1.0
+     - 1.1
      - -
      - -
      - -
+     - 1.1
      - 1.0
      - 2.3
      - 2.2
      -
    * - decoder and flow
-     - 0.9
+     - 1.5
      - -
      - -
      - -
+     - 1.5
      - 0.9
      - 1.0
      - 1.7
@@ -743,14 +820,16 @@ previous CI run's folders, the drawn core's first sign-off run and the release's
      -
      -
      -
+     - 124.4
      - 102.5
      - 143.5
      - 142.4
      - 178
 
-The previous CI run's own table printed 15.4 for fullscale and 135.6 in all; its run folders span
-23.3 and 143.5, as above. Three changes cut the rows' CPU time by 29 % and their wall time from
-1275 s to 822 s (notes/failures.md, run time):
+The table of deb5775's run printed 15.4 for fullscale and 135.6 in all; its run folders span
+23.3 and 143.5, as above. Four changes took the rows' CPU time down by 29 % on a like hour
+(143.5 to 102.5 in f1c9d62's run) and the faults from 305-549 s to 25 s (notes/failures.md, run
+time):
 
 - No nodesets in the whole-DAC benches. ngspice clears each nodeset's row by walking every node at
   every Newton load while the nodesets hold, so the 662 of a deck made a load 0.6 s against 7 ms;
@@ -762,11 +841,13 @@ The previous CI run's own table printed 15.4 for fullscale and 135.6 in all; its
 - The full-scale bench a range a run. signoff starts benches in the order of the rows that read
   them, locked rows first, so the full-scale runs, whose rows are the project's, start last; as one
   run a corner they held four workers for about six minutes while four stood idle, and as eight
-  runs they take about three and a half minutes side by side.
+  runs they take three to four minutes side by side.
+- The fs_rout_high row on model_blocks, the model's block run alone, so that the bias fault reruns
+  that bench (5 s a corner) where it reran the model bench's sweeps, 7 minutes at ss_hot under the
+  fault.
 
-The full-scale benches still take 24.1 CPU-minutes, over the 15 that the drawn core's new runs may
-add (R26, signoff/pending runtime_fullscale). The faults add 421 s of wall time after the rows,
-four corners of the model bench for fs_rout_high; the faulted ss_hot run is the longest.
+The full-scale benches still take 31.5 CPU-minutes (24.1 in f1c9d62's run), over the 15 that the
+drawn core's new runs may add (R26, signoff/pending runtime_fullscale).
 
 The release is commit 2d64f81, before the core was drawn: ``signoff run --release`` on
 signoff/dac_array.toml and signoff/moolat.toml, 2026-12-22 from 02:37 to 03:02 UTC, each SIGNOFF
@@ -774,6 +855,7 @@ PASS, with only the array drawn. No release has been run on the drawn core. sign
 no row of the specification. Its rows of the project's own are budgets of the architecture and the
 findings owed to later work.
 
-The CI run took 1370 s on 8 cores, within the 30 minutes allowed: the rows took 822 s and the
-faults 421 s. The previous CI run took 1774 s, a second run of commit 6c05c9e 2370 s, and the
-landing of commit d712de6 1872 s, over the 30 minutes.
+The CI run took 1172 s on 8 cores, within the 30 minutes allowed: the rows took 989 s and the
+faults 25 s. Before it, f1c9d62's run took 1370 s (rows 822 s, faults 421 s), c2c6507's, on the
+same code, 1464 s (848 s and 480 s), 97c4728's 1882 s in a slower hour (1158 s and 549 s),
+deb5775's 1774 s, a second run of 6c05c9e 2370 s, and the landing of d712de6 1872 s.

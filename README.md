@@ -61,8 +61,8 @@ GDS is committed. The last column is each block's drawn size, or "no" where it i
 
 ## Results
 
-From the sign-off run (`make signoff` in CI on a fresh clone of commit f1c9d62, 2026-12-23 from
-04:35 to 04:57 UTC), in which every configuration ended SIGNOFF PASS. Worst over the four corners
+From the sign-off run (`make signoff` in CI on a fresh clone of commit fadf588, 2026-12-23 from
+06:32 to 06:50 UTC), in which every configuration ended SIGNOFF PASS. Worst over the four corners
 (tt 1.8 V 27 C, ss 1.6 V 0 C, ss_hot 1.6 V 70 C, ff 1.98 V 70 C) unless a corner is named, with
 the specification's gradient applied. signoff's table reads "met" on every row.
 
@@ -152,7 +152,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list, signo
 CI prints.
 
 CI (.ci/run) installs what it uses, runs `make test` with an empty HOME, and prints its wall time at
-the end. It took 1370 s on 8 cores for commit f1c9d62 (doc/design_review.rst, runs and run time).
+the end. It took 1172 s on 8 cores for commit fadf588 (doc/design_review.rst, runs and run time).
 
 ## Layout of the repository
 

@@ -230,13 +230,14 @@ Each: what failed, its cause, its fix. Newest last.
   turn) held four of the eight workers while the rest stood idle. Fix: a bench a range,
   fullscale_high and fullscale_low, eight runs of about three minutes side by side. CI then took
   1370 s (the rows 822 s, the faults 421 s).
-- **The next CI run took 1882 s**, on a slower hour of this machine: one inl_mc deck took 50 s
-  where it had taken 38. The faults alone took 421-480 s after the rows, all of it the bias fault's
+- **A later CI run took 1882 s**, on a slower hour of this machine: one inl_mc deck took 50 s
+  where it had taken 38. The faults alone took 421-549 s after the rows, all of it the bias fault's
   rerun of the model bench at ss_hot, whose faulted transistor sweep fell into gmin stepping at 47
   codes of the high range (itl2 at 50 cut that sweep from 454 s to 332 s, at 1000 it ran longer).
   Fix: the fs_rout_high row reads the model's full scale from a bench of its own, model_blocks,
   which runs the model's block run alone (bench::model_full_scale, which the model bench prints
-  too); the fault reruns that bench.
+  too); the fault reruns that bench. CI then took 1172 s, the faults 25 s, in an hour whose decks
+  ran a fifth slower than f1c9d62's.
 - **A looser charge tolerance was tried and dropped.** chgtol at ngspice's default of 1e-14 C took
   the high range's full-scale transient from 156 s to 59 s at tt, but moved its rise from 0.089 to
   0.077 us and the current by up to 1.7 LSB during the step (1e-15: 96 s, 0.86 LSB), so the
