@@ -30,9 +30,10 @@ crossings: layout model routed
 	$(SIGNOFF) sim crossings/dac_bias.toml bias --corner $(CROSSINGS)
 	$(SIGNOFF) sim crossings/dac_dumpdrive.toml dumpdrive --corner $(CROSSINGS)
 
-# not in CI: a range change, supply steps and power-up at the sign-off corners, and the output noise
+# not in CI: a range change, supply steps, power-up from cold, the wake and the wake after a range
+# change at the sign-off corners, and the output noise
 dynamics: layout model routed
-	$(SIGNOFF) sim crossings/dynamics.toml range supply powerup --corner tt,ss,ss_hot,ff
+	$(SIGNOFF) sim crossings/dynamics.toml range supply powerup wake wake_range --corner tt,ss,ss_hot,ff
 	$(SIGNOFF) sim crossings/dynamics.toml noise --corner tt,ss
 
 model: build/model/moolat.osdi
@@ -58,7 +59,7 @@ DECODER_KIT_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd
 
 decoder: spice/dac_decoder.spice
 
-build/decoder/dac_decoder.v: rtl/dac_decoder.sv synth/dac_decoder.tcl synth/dac_decoder_latch.v
+build/decoder/dac_decoder.v: rtl/dac_decoder.sv synth/dac_decoder.tcl synth/dac_decoder_latch.v synth/dac_decoder_gate.v
 	mkdir -p build/decoder
 	TMPDIR=/tmp TERM=dumb yosys -q -l build/decoder/yosys.log -c synth/dac_decoder.tcl
 
@@ -70,7 +71,7 @@ spice/dac_decoder.spice: build/decoder/dac_decoder.v synth/gate2spice.tcl
 PYTHON = $(or $(PYTHON_EXE),python3)
 ROUTED = build/flow/results/sky130hd/dac_decoder/base
 flow routed: build/decoder/dac_decoder_routed.gds
-build/decoder/dac_decoder_routed.gds: rtl/dac_decoder.sv synth/dac_decoder.tcl synth/dac_decoder_latch.v \
+build/decoder/dac_decoder_routed.gds: rtl/dac_decoder.sv synth/dac_decoder.tcl synth/dac_decoder_latch.v synth/dac_decoder_gate.v \
 		synth/gate2spice.tcl spice/dac_decoder.spice constraints/dac_decoder.sdc $(wildcard flow/*)
 	rm -f $@
 	bash flow/run.sh build/flow

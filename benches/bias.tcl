@@ -11,7 +11,7 @@ proc deck {name title lines control} {
     set deck "[bench::env SIGNOFF_DIR]/$name.sp"
     bench::write $deck [join [list "* $title" \
         ".include [bench::env SIGNOFF_HEADER]" ".include [bench::env SIGNOFF_NETLIST]" \
-        [bench::options dc] "xbias vbn vbc vdg vdd 0 dac_bias" "vdd vdd 0 [bench::vdd]" [probe] \
+        [bench::options dc] "xbias vbn vbc vdg 0 hold hold_n dummy_on restart vdd 0 dac_bias" "vdd vdd 0 [bench::vdd]" [probe] \
         {*}$lines ".control" "set num_threads=1" {*}$control ".endc" ".end"] \n]
     return [bench::ngspice $deck]
 }

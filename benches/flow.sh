@@ -29,10 +29,11 @@ done
 
 # timing: OpenSTA on the routed design and its extracted parasitics, with the SDC that the flow ran
 # (constraints/dac_decoder.sdc and the 5% derate), each latch input at each corner
-# a D that changes while LE is high passes through, and OpenSTA books it as time borrowed with
+# a D that changes while a latch is open passes through, and OpenSTA books it as time borrowed with
 # slack 0, so flow/sta.tcl adds the borrow left (max time borrow - actual time borrow) and setup is
-# the margin to LE falling less the latch's setup time; hold is the slack of D against LE falling,
-# and each figure the worst over D rising and falling and both corners
+# the margin to the closing edge (LE falling or PD rising) less the latch's setup time; hold is the
+# slack of D against that edge, and each figure the worst over both clocks, D rising and falling
+# and both corners
 FLOW_RESULTS=$results FLOW_SDC=$work/dac_decoder.sdc \
     openroad -no_init -exit flow/sta.tcl >"$work/sta.log" 2>&1 || die "OpenSTA failed, see $work/sta.log"
 grep '^sta: ' "$work/sta.log" | grep -v '^sta: untimed [0-9]' || true

@@ -4,8 +4,7 @@ bench::main {
     set dir [bench::env SIGNOFF_DIR]
     set vdd [bench::vdd]
     set lines [list [bench::head "mirror: the drawn mirror alone, a probe of 255 unit stacks at 0.6 V" dc] \
-        "xmir iref vbn vbc rng rng_n vdd 0 dac_mirror" "vdd vdd 0 $vdd" \
-        "vrefs vrefs 0 $vdd" "iref vrefs iref 1u" \
+        "xmir iref vbn vbc rng rng_n vdd 0 0 0 vdd 0 dac_mirror" "vdd vdd 0 $vdd" [bench::reference $vdd] \
         [bench::driven rng $vdd] [bench::driven rng_n 0]]
 
     # probe: the full-scale code's 255 unit stacks on VBN and VBC, drains at the load's 0.6 V

@@ -30,11 +30,12 @@ bench::main {
         if {$fin <= 0} { error "supply: code 255 sinks $fin A at $range range" }
         set lsb [expr {$fin / 255.0}]
 
-        # IREF comes from outside, so it keeps its own ideal source at 1.8 V; the logic's high inputs
+        # IREF comes from outside, so its source keeps its own 1.8 V supply; the logic's high inputs
         # follow the supply, as a driver on the same rail would
         set lines [list [bench::head "supply: VDD and DUMP 1.8 V to $dip V and back, code 255, $range range" tran] \
-            "vdd vdd 0 $supply" "vdump dump 0 $supply" "vrefs vrefs 0 $v" "iref vrefs iref 1u" \
-            "xdut vdd 0 dump out iref range le d7 d6 d5 d4 d3 d2 d1 d0 moolat" [bench::tia_load]]
+            "vdd vdd 0 $supply" "vdump dump 0 $supply" [bench::reference $v] \
+            "xdut vdd 0 dump out iref range le pd d7 d6 d5 d4 d3 d2 d1 d0 moolat" [bench::tia_load] \
+            [bench::driven pd 0]]
         for {set b 0} {$b < 8} {incr b} { lappend lines [bench::driven d$b $supply] }
         lappend lines [bench::driven le $supply] [bench::driven range [expr {$level ? $supply : 0}]] \
             [bench::decoder_gmin]

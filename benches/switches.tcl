@@ -18,7 +18,7 @@ bench::main {
             [bench::logic_stand_in]] \
         "vdd vdd 0 $vdd" "vdump dump 0 $vdd" [bench::tia_load] "vcode code 0 0" [bench::code_decoder] \
         [bench::driven range $vdd] [bench::driven le $vdd] \
-        "xdec d7 d6 d5 d4 d3 d2 d1 d0 range le [join [lmap l $switch_lines {set l ${l}_drive}]] rng rng_n vdd 0 dac_decoder"]
+        "xdec d7 d6 d5 d4 d3 d2 d1 d0 range le 0 [join [lmap l $switch_lines {set l ${l}_drive}]] rng rng_n vdd 0 dac_decoder"]
     # dump gates at VDG, the bias's level at tt, from the drivers' stand-in
     set out_lines [lrange $switch_lines 0 18]
     set dump_gates [lmap l $out_lines {string map {sw dg} $l}]

@@ -48,7 +48,7 @@ Block diagram
 
 ::
 
-    D7..D0 RANGE LE                         OUT  (TIA input, ~0.6 V)      DUMP (tie to VDD)
+    D7..D0 RANGE LE PD                      OUT  (TIA input, ~0.6 V)      DUMP (tie to VDD)
           |                                   ^                              ^
     +-------------+  sw[18:0]  +--------+  +--+------------------------------+--+
     | dac_decoder |----+------>| dac_   |->| dac_switches: 20 NMOS pairs         |
@@ -59,16 +59,16 @@ Block diagram
    1 uA->+------------+  VBN  -----|------>+--+-----------------------------------+--+
          | dac_mirror |  VBC  -----|------>| dac_array: 16 x 16 dac_unit (source +  |
          +-----^------+        +---|------>| cascode), complete Latin square, ring  |
-               |  VBC          |   |       | of 68 dummies                          |
+               |  VBC, holds   |   |       | of 68 dummies                          |
          +-----+------+--------+   |       +----------------------------------------+
-         |  dac_bias  |------------+
+     PD->|  dac_bias  |------------+
          +------------+   VBC from a replica of 30 unit currents, VDG from a replica of a dump
                           switch on a unit-source copy; both follow the range
 
 Pins
 ----
 
-``.subckt moolat VDD VSS DUMP OUT IREF RANGE LE D7 D6 D5 D4 D3 D2 D1 D0``
+``.subckt moolat VDD VSS DUMP OUT IREF RANGE LE PD D7 D6 D5 D4 D3 D2 D1 D0``
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ Pins
      - sinks code x I_LSB
    * - IREF
      - input
-     - 1 uA sunk into the pin
+     - 1 uA sunk into the pin, also while down
      - reference current, from outside
    * - RANGE
      - input
@@ -106,6 +106,10 @@ Pins
      - input
      - CMOS
      - update latch: transparent while 1, holds while 0
+   * - PD
+     - input
+     - CMOS
+     - power-down: 1 stops every unit current and keeps code and range (Power-down)
    * - D7..D0
      - input
      - CMOS, D7 the MSB
@@ -679,6 +683,71 @@ at 1.6 V differs from that at 1.8 V by at most 0.17 LSB. At power-up VBC stays n
 until IREF alone has charged VBN to 0.39 to 0.51 V, 28 to 34 us after the ramp starts (the run's
 saved VBN and VBC, high range), and the sunk current overshoots as VBC rises. This wait sets the
 40 to 44 us.
+
+Power-down
+----------
+
+PD = 1 stops every unit current within about 0.2 us and keeps code and range; PD = 0 restores the
+output. The reference keeps sinking its 1 uA into IREF while down, and the pin stays at its awake
+level, so an outside source of the datasheet's compliance never saturates.
+
+At entry, PD opens the two holds within one gate: XH1 (IREF to VBN) and XH2 (VBN to the diode's
+drains), which both carry IREF while awake. VBN then stays on its 115 pF of unit gates, and XS1 and
+XS2 put the pin and the diode's drains on a dummy diode: the 28 units of the mirror's dummy ring,
+8 of them at high range and all 28 at low range, at the diode's density. Four gates later the bias
+opens every branch in series: the drains of XP1, XP2 and XP3 (their sources stay on VDD, so DR
+keeps its level), XR1's source and VDG's stack. VBC is pulled to VSS, which turns off every
+cascode, and a fixed-charge capacitor of 3.4 pF charges to VDD. The decoder's latches ignore LE
+while PD is high, and its outputs steer every group to DUMP, so that each out switch sees OUT on
+its source with its gate at VSS.
+
+At release, the bias closes and the fixed charge is shared with VBC, which is back within about
+0.1 us; XD and XP2 trim the rest. The units' N nodes return, and their step, which reached VBN
+through each source's gate charge at entry, cancels on the held node, isolated across both edges.
+From release until the holds close, the dummy's drains go to VDD, so its units keep their state and
+its 18 pF of gates hold the pin's level while the diode restarts. A timer, five PMOS of L 20 um in
+series charging 1.7 pF from VDD, then closes the holds and opens the dummy, about 6 us after
+release at tt. The timer needs no bias current, so it also ends a cold start with PD high, when
+VBN still sits at VSS.
+
+The circuit departs from the plan of the design review (fourth round) in five ways:
+
+- Every PMOS copy of the bias is opened at its drain, not XP3's alone. A supply switch on their
+  sources let DR follow the sources down through the copies' gate capacitance (0.80 to 0.31 V).
+  The drain switches are 0.5 um long, since at 0.15 um one leaked 3.3 nA at ff, 70 C and lifted DR
+  by 0.46 V in 1 ms.
+- VBC is restored by the fixed charge alone, shared from release until the holds close. With XP2's
+  current alone VBC took 2 to 4 us to return and the timer closed the holds on a VBN still 5.6 mV
+  low.
+- The dummy diode is the mirror's existing ring, with small drain switches (1 x 0.2 um), and its
+  drains move to VDD at release instead of opening. A dummy that turned off at release put its own
+  gate charge on the pin (32 mV), and one that kept sinking beside the restarted diode let the pin
+  fall by 44 to 50 mV; either moved VBN by 0.3 to 0.5 mV when the holds closed.
+- The diode's cascodes follow VBC as the array's do, so that the diode's step cancels on the held
+  VBN with the array's.
+- The decoder dumps every group while down. With the groups left on OUT the cascodes leaked
+  1.15 nA into OUT at ff, 70 C.
+
+PD and LE
+~~~~~~~~~
+
+PD rising closes the latches as LE falling does, so D7..D0 and RANGE must be stable 5 ns before PD
+rises and held 1 ns after it (constraints/dac_decoder.sdc, PD as a second clock). The routed
+decoder meets this with TBD_PD_SETUP ns of setup slack and TBD_PD_HOLD ns of hold slack (flow bench,
+sign-off run). While PD is high, LE may toggle or stay high: the latches keep code and range, and
+the switch lines read every group dumped. After PD falls, the outputs show the kept code at once,
+and the next LE rising loads new data as usual.
+
+Two cases give a longer wake than the table below. PD within range_settle of a RANGE update holds
+VBN in the middle of its range change, and the release finishes it: the wake is that of a range
+change (the wake_range bench, TBD_WAKE_RANGE us at the four corners, dynamics run). PD within the
+cold-start time after power-up holds VBN short of its level in the same way, and the release is then
+a cold start (the power-up bench's second case below).
+
+Figures
+~~~~~~~
+
+TBD_PD_TABLE
 
 Output noise
 ------------

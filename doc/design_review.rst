@@ -330,8 +330,9 @@ Fourth round
 ------------
 
 The fourth round reviewed the drawn core and the plan for power-down. R28 is answered by the step
-and full-scale benches. R29 to R33 belong to the power-down mode, which is not built, and stand in
-signoff/pending under their ids beside R22.
+and full-scale benches, R29 to R33 by the power-down mode as built (datasheet, Power-down), with the
+pd and wake rows in CI and the corners' wake, cold starts and a wake after a RANGE update in the
+dynamics run.
 
 .. list-table::
    :header-rows: 1
@@ -347,31 +348,37 @@ signoff/pending under their ids beside R22.
      - step prints charge_beyond_fc_high and _low and peak_beyond_ua_high and _low for 127 to 128;
        fullscale_high and fullscale_low print charge_beyond_fc and peak_beyond_ua, the larger of
        their two steps (bench::beyond, four tcltest cases).
-     - Sign-off run: 127 to 128 3.2-15.1 fC at high range and 24.8-55.4 fC at low; full scale
-       29.8-56.5 fC high and 52.3-98.1 fC low, peaks 17.5-31.4 uA. The datasheet states them; no
-       row.
+     - TBD_R28
    * - R29
      - The held VBN keeps dac_bias running in power-down.
-     - Owed: the pd bench, I(VDD) and I(DUMP) apart at every corner.
-     - Not built (signoff/pending).
+     - Every branch of the bias opens in series (drain switches on XP1, XP2 and XP3, XR1's source,
+       VDG's stack). The pd bench prints I(VDD) and I(DUMP) apart at every corner; row pd_iq at tt,
+       and the planted fault restart_while_down, named by pd_iq.
+     - TBD_R29
    * - R30
      - IREF and the diode's own current do not switch together, and an ideal reference into a pin
        that opens runs away.
-     - Owed: the wake run prints VBN's step as the holds close; the benches' reference gets a
-       compliance and an output capacitance.
-     - Not built (signoff/pending).
+     - Two holds that both carry IREF awake (XH1, XH2); the mirror's ring as the dummy diode, with
+       its drains on VDD from release until the holds close; every bench's reference has a
+       compliance and 1 pF (bench::reference). The wake bench prints VBN's step as the holds close.
+     - TBD_R30
    * - R31
      - The wake budget leaves out the bias's restart.
-     - Owed: the wake run prints the restart times of DR, VBC and VDG.
-     - Not built (signoff/pending).
+     - DR and VDG hold on their own capacitance; VBC is restored by a fixed charge. The wake bench
+       prints the restart times of VBC, DR and VDG.
+     - TBD_R31
    * - R32
      - The wake charge counts M1's overlap only.
-     - Owed: VBN isolated across both edges of the N nodes, judged by the wake row.
-     - Not built (signoff/pending).
+     - VBN isolated across both edges of the N nodes, the diode's with the array's; the wake bench
+       prints the held VBN's error just before the holds close; wake row at tt, every corner in the
+       dynamics run.
+     - TBD_R32
    * - R33
      - VBN can be held at the wrong level.
-     - Owed: the decoder bench's PD cases and a wake right after a RANGE update.
-     - Not built (signoff/pending).
+     - The latches open while LE and not PD; D7..D0 and RANGE timed against PD's rise
+       (constraints/dac_decoder.sdc); the decoder bench's PD cases; the wake_range bench enters
+       power-down 0.5 us after a RANGE update.
+     - TBD_R33
 
 The dump-gate level
 -------------------

@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 
-module moolat(OUT, VDD, VSS, RANGE, D7, D6, D5, D4, D3, D2, D1, D0);
+module moolat(OUT, VDD, VSS, RANGE, PD, D7, D6, D5, D4, D3, D2, D1, D0);
     inout OUT, VSS;
-    input VDD, RANGE, D7, D6, D5, D4, D3, D2, D1, D0;
-    electrical OUT, VDD, VSS, RANGE, D7, D6, D5, D4, D3, D2, D1, D0;
+    input VDD, RANGE, PD, D7, D6, D5, D4, D3, D2, D1, D0;
+    electrical OUT, VDD, VSS, RANGE, PD, D7, D6, D5, D4, D3, D2, D1, D0;
     electrical held;
 
     // output voltage of the block runs, lag, width of a logic step
@@ -89,7 +89,7 @@ module moolat(OUT, VDD, VSS, RANGE, D7, D6, D5, D4, D3, D2, D1, D0);
     parameter real g_low_b1 = 1.42857e-10;
     parameter real g_low_b0 = 7.14286e-11;
 
-    real high, d7, d6, d5, d4, d3, d2, d1, d0, msb, vout, current, conductance;
+    real high, awake, d7, d6, d5, d4, d3, d2, d1, d0, msb, vout, current, conductance;
 
     // a logic input: 0 or 1, a smooth step at VDD/2
     `define bit(v) (0.5 * (1 + tanh(((v) - V(VDD, VSS) / 2) / width)))
@@ -101,6 +101,7 @@ module moolat(OUT, VDD, VSS, RANGE, D7, D6, D5, D4, D3, D2, D1, D0);
 
     analog begin
         high = `bit(V(RANGE, VSS));
+        awake = 1 - `bit(V(PD, VSS));
         d7 = `bit(V(D7, VSS));
         d6 = `bit(V(D6, VSS));
         d5 = `bit(V(D5, VSS));
@@ -134,9 +135,9 @@ module moolat(OUT, VDD, VSS, RANGE, D7, D6, D5, D4, D3, D2, D1, D0);
         `group(d0, i_high_b0, i_low_b0, g_high_b0, g_low_b0);
         // BT, the twentieth group, is always dumped
 
-        // first-order lag of the group currents, in uA on node held
-        I(held) <+ V(held) - 1e6 * current;
+        // first-order lag of the group currents, in uA on node held; power-down stops every group
+        I(held) <+ V(held) - 1e6 * awake * current;
         I(held) <+ tau * ddt(V(held));
-        I(OUT, VSS) <+ 1e-6 * V(held) + conductance * (vout - vout0);
+        I(OUT, VSS) <+ 1e-6 * V(held) + awake * conductance * (vout - vout0);
     end
 endmodule

@@ -2,6 +2,7 @@ module dac_decoder (
   input  logic [7:0]  d,
   input  logic        range_i,
   input  logic        le,
+  input  logic        pd,
   output logic [18:0] sw,
   output logic [18:0] sw_n,
   output logic        rng,
@@ -11,6 +12,7 @@ module dac_decoder (
   logic [3:0]  msb;   // upper nibble: unary segments
   logic [3:0]  lsb;   // lower nibble: binary groups
   logic [18:0] sw_d;  // decoded, before the latch
+  logic [18:0] held;  // latched, before the power-down gate
 
   assign msb = d[7:4];
   assign lsb = d[3:0];
@@ -24,21 +26,26 @@ module dac_decoder (
   end
 
   // transparent while le = 1, so every DC point of the whole DAC has one solution; a pulse of le
-  // moves all switch lines together
+  // moves all switch lines together. pd = 1 keeps them shut whatever le does, so a code or range
+  // written while powered down is ignored and the last one latched is kept
   always_latch begin
-    if (le) begin
-      sw  <= sw_d;
-      rng <= range_i;
+    if (le && !pd) begin
+      held <= sw_d;
+      rng  <= range_i;
     end
   end
 
-  // each latch and its complement become one sky130_fd_sc_hd__dlxbp_1 (Q, Q_N), so that a pair's
-  // skew stays inside one cell
-  // the crossing is not make-before-break: in the kit netlist (tt, 1.8 V, 20 fF a line) a falling sw
-  // crosses its sw_n at 0.50 V with both below 0.9 V for about 0.11 ns, a rising one at 0.76 V for
-  // about 0.04 ns; at the largest segment current (2 uA) 0.2 ns with both off takes about 0.4 fC
-  // from the cascode node, against 250 fC for one LSB over the 2 us settling time
-  assign sw_n  = ~sw;
+  // each latch becomes one sky130_fd_sc_hd__dlxbp_1 (Q, Q_N); sw is gated from Q and sw_n from Q_N
+  // by a matched pair of cells (synth/dac_decoder.tcl)
+  // pd = 1 sends every group to dump, so that each out switch has OUT on its source and its gate at
+  // VSS; the code stays in the latches and is shown again as soon as pd falls, with no le pulse
+  // the crossing is make-before-break only for a rising sw: in the kit netlist (tt, 1.8 V, 20 fF a
+  // line) a rising sw crosses its sw_n at 1.11 V with both above 0.9 V for about 0.06 ns, a falling
+  // one at 0.64 V with both below 0.9 V for about 0.06 ns; at the largest segment current (2 uA)
+  // that takes about 0.12 fC from the cascode node, against 250 fC for one LSB over the 2 us
+  // settling time
+  assign sw    = ~{19{pd}} & held;
+  assign sw_n  = {19{pd}} | ~held;
   assign rng_n = ~rng;
 
 endmodule

@@ -5,13 +5,13 @@
 .include "dac_switches.spice"
 .include "dac_dumpdrive.spice"
 
-.subckt moolat VDD VSS DUMP OUT IREF RANGE LE D7 D6 D5 D4 D3 D2 D1 D0
-xdec D7 D6 D5 D4 D3 D2 D1 D0 RANGE LE
+.subckt moolat VDD VSS DUMP OUT IREF RANGE LE PD D7 D6 D5 D4 D3 D2 D1 D0
+xdec D7 D6 D5 D4 D3 D2 D1 D0 RANGE LE PD
 + sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18
 + sw_n0 sw_n1 sw_n2 sw_n3 sw_n4 sw_n5 sw_n6 sw_n7 sw_n8 sw_n9 sw_n10 sw_n11 sw_n12 sw_n13 sw_n14 sw_n15 sw_n16 sw_n17 sw_n18
 + rng rng_n VDD VSS dac_decoder
-xmir IREF VBN VBC rng rng_n VDD VSS dac_mirror
-xbias VBN VBC VDG VDD VSS dac_bias
+xmir IREF VBN VBC rng rng_n hold hold_n dummy_on restart VDD VSS dac_mirror
+xbias VBN VBC VDG PD hold hold_n dummy_on restart VDD VSS dac_bias
 xarr T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + B3 B2 B1 B0 BT VBN VBC VSS dac_array
 xsw OUT DUMP T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B3 B2 B1 B0 BT
@@ -69,4 +69,9 @@ crng rng VSS 10f
 cout OUT VSS 30f
 cvdg VDG VSS 20f
 crng_n rng_n VSS 10f
+* the holds about 100 um from the bias to the mirror
+chold hold VSS 10f
+chold_n hold_n VSS 10f
+cdummy_on dummy_on VSS 10f
+crestart restart VSS 10f
 .ends moolat

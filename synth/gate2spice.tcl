@@ -9,7 +9,7 @@ lassign $argv gatefile kitfile outfile
 # pins in the architecture's order
 set pins {}
 foreach i {7 6 5 4 3 2 1 0} { lappend pins d$i }
-lappend pins range_i le
+lappend pins range_i le pd
 for {set i 0} {$i < 19} {incr i} { lappend pins sw$i }
 for {set i 0} {$i < 19} {incr i} { lappend pins sw_n$i }
 lappend pins rng rng_n
@@ -45,7 +45,7 @@ close $f
 # ports d[7] to D7, nets _N_ to nN; the routed netlist adds the supplies and the clock tree's nets
 proc node {net} {
     if {[regexp {^(d|sw|sw_n)\[(\d+)\]$} $net -> base idx]} { return [string toupper $base]$idx }
-    if {[regexp {^(range_i|le|rng|rng_n)$} $net]} { return [string toupper $net] }
+    if {[regexp {^(range_i|le|pd|rng|rng_n)$} $net]} { return [string toupper $net] }
     if {[regexp {^(VDD|VSS|clknet_\w+)$} $net]} { return $net }
     if {[regexp {^_(\d+)_$} $net -> n]} { return n$n }
     fail "unknown net '$net'"
@@ -90,7 +90,8 @@ foreach {-> type inst conns} [regexp -all -inline {\m(sky130_fd_sc_hd__\w+)\s+(\
     # taps and fill hold no devices
     if {![dict exists $devices $type]} { incr skipped; continue }
     if {[regexp {^_(\d+)_$} $inst -> n]} {
-    } elseif {[regexp {^clkbuf_\w+$} $inst]} {
+    } elseif {[regexp {^(clkbuf_\w+|clkload\d+)$} $inst]} {
+        # the clock tree's buffers, and the dummy loads that balance its leaves
         set n $inst
     } else {
         fail "unexpected instance name $inst"

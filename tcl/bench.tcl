@@ -43,15 +43,25 @@ proc bench::head {title kind {first ""}} {
         [bench::options $kind]] \n]
 }
 
-# DUMP and IREF on sources of their own, so that I(VDD) is the quiescent current alone (R8)
-proc bench::dut {} {
+# the outside reference: 1 uA with 0.2 V or more across it, falling to 0 as the pin reaches its
+# supply, as a PMOS output in triode, and the pin's 1 pF; an ideal source would drive the pin to any
+# voltage whenever it opens (the holds of power-down, a cold start)
+proc bench::reference {supply} {
+    set headroom {max(0, min(1, v(vrefs, iref) / 0.2))}
+    return [join [list "vrefs vrefs 0 $supply" "biref vrefs iref i = 1u * $headroom * (2 - $headroom)" \
+        "cref iref 0 1p"] \n]
+}
+
+# DUMP and IREF on sources of their own, so that I(VDD) is the quiescent current alone (R8); PD low
+# through a driver, as every logic input
+proc bench::dut {{pd ""}} {
     set v [bench::vdd]
+    if {$pd eq ""} { set pd [bench::driven pd 0] }
     return [join [list \
         "vdd vdd 0 $v" \
         "vdump dump 0 $v" \
-        "vrefs vrefs 0 $v" \
-        "iref vrefs iref 1u" \
-        "xdut vdd 0 dump out iref range le d7 d6 d5 d4 d3 d2 d1 d0 moolat"] \n]
+        [bench::reference $v] \
+        "xdut vdd 0 dump out iref range le pd d7 d6 d5 d4 d3 d2 d1 d0 moolat" $pd] \n]
 }
 
 # the TIA input; the DAC's current leaves vload's + node, so vload#branch is its negative
@@ -116,7 +126,7 @@ proc bench::decoder_stand_in {} {
     variable decoder_pins
     set hi {(v(%s) > 0.5*v(VDD))}
     set msb [join [lmap b {4 5 6 7} {format "%d*[format $hi d$b]" [expr {1 << ($b - 4)}]}] " + "]
-    set lines [list ".subckt dac_decoder D7 D6 D5 D4 D3 D2 D1 D0 RANGE_I LE [string toupper $decoder_pins] VDD VSS" \
+    set lines [list ".subckt dac_decoder D7 D6 D5 D4 D3 D2 D1 D0 RANGE_I LE PD [string toupper $decoder_pins] VDD VSS" \
         "bmsb msb VSS v = $msb"]
     for {set k 0} {$k < 15} {incr k} {
         lappend lines "bsw$k sw$k VSS v = v(msb) > [expr {$k + 0.5}] ? v(VDD) : 0" \
@@ -546,6 +556,57 @@ proc bench::update_run {name title range updates stop tmax nodes} {
     return $cols
 }
 
+# a transient of the whole DAC at a code into the TIA load, LE high, PD through a driver from the
+# pwl points given (time in s, level in V), from an awake operating point; the saved nodes' columns.
+# range is high, low or the pwl points of RANGE.
+proc bench::pd_run {name title range code pd stop tmax nodes {lines {}}} {
+    set dir [bench::env SIGNOFF_DIR]
+    set vdd [bench::vdd]
+    set deck "$dir/$name.sp"
+    switch -- $range {
+        high { set level $vdd }
+        low { set level 0 }
+        default { set level "pwl($range)"; set range "changed" }
+    }
+    bench::write $deck [join [list [bench::head "$title, code $code, $range range" tran] \
+        [bench::dut [bench::driven pd "pwl($pd)"]] [bench::tia_load] [bench::code_sources $code] \
+        [bench::driven range $level] [bench::driven le $vdd] \
+        [bench::decoder_gmin] {*}$lines \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" {*}[bench::gradient] \
+        "save vload#branch $nodes" "tran 2n $stop 0 $tmax" "wrdata $dir/$name.data vload#branch $nodes" \
+        "rusage totiter tranpoints" ".endc" ".end"] \n]
+    bench::check_readback [bench::ngspice $deck] [bench::shifts latin] latin
+    set cols [bench::read_data $dir/$name.data]
+    if {[lindex [dict get $cols time] end] < 0.99 * $stop} { error "bench: the transient of $name stopped early" }
+    return $cols
+}
+
+# the mean of a column over a window, by trapezoids
+proc bench::mean {time values from to} {
+    set sum 0.0
+    set tp ""
+    foreach t $time v $values {
+        if {$t < $from} continue
+        if {$t > $to} break
+        if {$tp ne ""} { set sum [expr {$sum + 0.5 * ($v + $vp) * ($t - $tp)}] }
+        set tp $t
+        set vp $v
+    }
+    if {$tp eq "" || $tp <= $from} { error "bench: no samples from $from to $to s" }
+    return [expr {$sum / ($tp - $from)}]
+}
+
+# the last sample of a column at or before a time
+proc bench::at {time values when} {
+    set last ""
+    foreach t $time v $values {
+        if {$t > $when} break
+        set last $v
+    }
+    if {$last eq ""} { error "bench: no sample at or before $when s" }
+    return $last
+}
+
 proc bench::decoder_op {name code range control} {
     return [bench::decoder_deck $name dc $code $range [list [bench::tia_load]] [list op {*}$control]]
 }
@@ -564,9 +625,10 @@ proc bench::block_run {name} {
     set vdd [bench::vdd]
     set groups [dict keys $weights]
     set lines [list [bench::head "$name: mirror, bias, array and switches, each group on its own source" dc] \
-        "vdd vdd 0 $vdd" "vdump dump 0 $vdd" "vrefs vrefs 0 $vdd" "iref vrefs iref 1u" \
-        "vrng rng 0 $vdd" "vrng_n rng_n 0 0" \
-        "xmir iref vbn vbc rng rng_n vdd 0 dac_mirror" "xbias vbn vbc vdg vdd 0 dac_bias" \
+        "vdd vdd 0 $vdd" "vdump dump 0 $vdd" [bench::reference $vdd] \
+        "vrng rng 0 $vdd" "vrng_n rng_n 0 0" "vpd pd 0 0" \
+        "xmir iref vbn vbc rng rng_n hold hold_n dummy_on restart vdd 0 dac_mirror" \
+        "xbias vbn vbc vdg pd hold hold_n dummy_on restart vdd 0 dac_bias" \
         "xarr [join $groups] vbn vbc 0 dac_array"]
     dict for {g units} $weights {
         set gates [expr {$g eq "bt" ? "0 vdd" : "vdd 0"}]
@@ -626,7 +688,7 @@ proc bench::model_full_scale {blocks} {
 }
 
 proc bench::model_dut {} {
-    return "vdd vdd 0 [bench::vdd]\nndut out vdd 0 range d7 d6 d5 d4 d3 d2 d1 d0 moolat_model"
+    return "vdd vdd 0 [bench::vdd]\nndut out vdd 0 range pd d7 d6 d5 d4 d3 d2 d1 d0 moolat_model\n[bench::driven pd 0]"
 }
 
 proc bench::figure {name value {fmt %.6g}} {

@@ -107,6 +107,28 @@ test beyond-inside {a current within the span has none} -body {
     bench::beyond {0 1 2} {0.1 0.2 0.3} 0 2 0.0 1.0
 } -result {0.0 0.0}
 
+test mean-ramp {a ramp from 0 to 2 over 2 s averages 1} -body {
+    bench::mean {0 1 2} {0.0 1.0 2.0} 0 2
+} -result 1.0
+
+test mean-alternating {a step-to-step ringing about 2 averages out over whole pairs} -body {
+    bench::mean {0 1 2 3 4} {2.0 -21.0 25.0 -21.0 25.0} 1 3
+} -result 2.0
+
+test mean-empty {a window with no samples is an error} -body {
+    catch {bench::mean {0 1} {1.0 1.0} 5 6} m
+    set m
+} -result {bench: no samples from 5 to 6 s}
+
+test at-last-sample {the last sample at or before a time} -body {
+    list [bench::at {0 1 2} {5 6 7} 1.5] [bench::at {0 1 2} {5 6 7} 2] [bench::at {0 1 2} {5 6 7} 9]
+} -result {6 7 7}
+
+test at-before-start {a time before the first sample is an error} -body {
+    catch {bench::at {1 2} {5 6} 0.5} m
+    set m
+} -result {bench: no sample at or before 0.5 s}
+
 # a start-up file in a folder of tests/cases stands for signoff's; the copy goes to a temporary folder
 proc sweep_init {case} {
     set ::env(SPICE_USERINIT_DIR) [file join $::root tests cases $case]

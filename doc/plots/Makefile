@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 DATE = $(shell date -u -r $(RUN)/report.json '+%Y-%m-%d, ended %H:%M UTC')
 GNUPLOT = gnuplot -e "spec='$(SPEC)'; tables='$(TABLES)'; run='$(DATE)'"
 
-PLOTS = transfer.png inl_dnl.png mismatch.png step.png fullscale.png compliance.png sfdr.png \
+PLOTS = transfer.png inl_dnl.png mismatch.png step.png fullscale.png compliance.png sfdr.png wake.png \
 	array.png switches.png dumpdrive.png mirror.png bias.png
 
 .PHONY: all gnuplot tables
@@ -23,7 +23,7 @@ tables: $(RUN)/report.json
 transfer.png sfdr.png: %.png: %.gp gnuplot $(RUN)/report.json
 	$(GNUPLOT) $<
 
-inl_dnl.png mismatch.png step.png fullscale.png compliance.png: %.png: %.gp gnuplot tables
+inl_dnl.png mismatch.png step.png fullscale.png compliance.png wake.png: %.png: %.gp gnuplot tables
 	$(GNUPLOT) $<
 
 sfdr.png: $(SPEC)/sfdr/tt_sample_1/sfdr_high.spectrum $(SPEC)/sfdr/tt_sample_1/sfdr_low.spectrum

@@ -93,3 +93,26 @@ foreach corner {tt ff} {
         table [file join $tables fullscale_${corner}_$range.dat] "time_us current_ua error_lsb" $rows
     }
 }
+
+# power-down at code 255, tt: the sunk current and VBN through entry and release, each against its
+# level before entry
+set entry 2e-6
+set release [expr {$entry + 1e-3}]
+foreach range {high low} {
+    set path [file join $spec wake tt wake_${range}_255.data]
+    set cols [bench::read_data $path]
+    set time [dict get $cols time]
+    set current [bench::sunk [dict get $cols vload#branch]]
+    set vbn [dict get $cols xdut.vbn]
+    set i0 [bench::at $time $current $entry]
+    set v0 [bench::at $time $vbn $entry]
+    set lsb [expr {$i0 / 255.0}]
+    foreach edge [list $entry $release] name {entry release} before {0.5e-6 2e-6} after {3e-6 25e-6} {
+        set rows {}
+        foreach t $time i $current v $vbn {
+            if {$t < $edge - $before || $t > $edge + $after} continue
+            lappend rows [list [expr {1e6 * ($t - $edge)}] [expr {1e6 * $i}] [expr {($i - $i0) / $lsb}] [expr {1e3 * ($v - $v0)}]]
+        }
+        table [file join $tables wake_${name}_$range.dat] "time_us current_ua error_lsb vbn_mv" $rows
+    }
+}

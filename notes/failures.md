@@ -260,3 +260,66 @@ Each: what failed, its cause, its fix. Newest last.
   reach OUT with the switch gates at the rails.
 - **ngspice-45's wrdata of a noise plot writes the frequency column twice**, and a reader keyed by
   name interleaved them (the first 10 Hz figure was wrong). Fix: each name reads its first column.
+
+## Power-down
+- **A supply switch on the bias's pmos sources did not hold DR.** With the sources floating, DR
+  followed them down through the copies' gate-source capacitance, from 0.80 to 0.31 V, and VBC came
+  back with DR's 1-4 us time constant. Fix: switches in the copies' drains, sources on VDD, so that
+  each copy keeps its Vsg while down.
+- **The PMOS drain switches at L 0.15 leaked 3.3 nA each at ff, 70 C.** DR rose by 0.46 V and VDG by
+  0.34 V in 1 ms, VBC sagged at release, and the wake took 17 us. Fix: L 0.5, about 1 pA.
+- **VBC's restart on XP2's current (0.95 uA at low range into about 5 pF) left the held VBN 5.6 mV
+  low when the timer closed the holds**, and the loop took some 10 us to remove it. Fix: a fixed
+  charge, four 10 x 10 capacitors charged to VDD while down and shared with VBC at release; VBC is
+  back within about 0.1 us and XD and XP2 trim the rest.
+- **With the diode's cascodes switched off while the holds were open**, its N nodes' step landed
+  at one VBN level at entry and at another at the close: 0.58 mV (4 LSB) on VBN after the close.
+  Fix: the diode's cascodes stay on VBC, so that the diode's step cancels on the held node with the
+  array's, and the held VBN returned within 0.03 mV at tt.
+- **The dummy diode and the diode sank IREF together once VBC was back**, and the pin's node fell
+  by 44-50 mV in a microsecond (the dummy's current falls by e for every 35 mV); at the close the
+  pin's 1 pF moved VBN by 0.3-0.5 mV. Fix: from release until the close the dummy's drains go to
+  VDD, so that its units keep their state, and DUMMY holds the pin's level on its 18 pF of gates.
+- **The ring's own cascodes as the dummy's switches put 0.5 pC on DUMMY at release** (32 mV).
+  Fix: small drain switches (1 x 0.2 um) between DUMMY and the ring's drains, about 1 fC.
+- **The trapezoidal rule rang by about +-23 nA from step to step** around a supply current of
+  2 nA while down, and with 5 us steps the current even read as flowing into VDD. Fix: the pd bench
+  integrates with Gear and takes the mean over its window.
+- **While down, the 255 cascodes of the groups steered to OUT leaked 1.15 nA from OUT at ff,
+  70 C** (0.60 nA at tt, 0.86 nA at ss_hot), over the 1 nA limit. Fix: the decoder steers every
+  group to DUMP while PD is high, where each out switch sees OUT on its source with its gate at VSS.
+- **The latch enable le && !pd came out of synthesis as one nor2b_1 driving all 20 latch gates.**
+  Unplaced at ss_n40C_1v28 it needed 1.18 ns of hold, over the 1 ns of the constraints, and a
+  6.0 ns LE pulse, over 5 ns. Fix: synthesis swaps it for nor2b_4 (0.72 ns, 3.19 ns) and stops the
+  build if another gate is chosen there.
+- **A yosys selection `%ci2:+[GATE,Y]` in the Tcl script was read as command substitution**
+  ("invalid command name GATE,Y"). Fix: the argument is braced.
+- **OpenSTA has no all_fanin, and get_fanin -startpoints_only from a latch's gate pin returned the
+  pin itself.** Fix: flow/sta.tcl walks nets and their drivers back to the ports.
+- **The untimed-gate check would not have seen PD as a plain input**, since every latch gate still
+  carried LE's clock. Fix: each port that reaches a latch gate must be a clock that arrives there.
+- **The decoder testbench's first PD case expected the code written before power-down** where the
+  last value written while down differed; 1536 vectors disagreed. Fix: D and RANGE are set to the
+  expected values before PD falls.
+- **The switch lines' gating came out of abc as nor2b_1 cells** where a matched pair was wanted.
+  Cause: the selection `o:sw o:sw_n %ci1` expanded only sw_n, since yosys's selection operators act
+  on the top of the stack. Fix: `%u` before `%ci1`, and a map of each line's pair before abc.
+- **A count of the gating cells stopped synthesis of the planted thermometer fault** (36 cells, one
+  line constant) instead of letting the bench fail. Fix: checks of each pair's structure.
+- **The map file left coarse `$not` cells**, which `check -assert` let through, and with an explicit
+  inverter cell but no `opt_expr` abc put in 19 buffers. Fix: the inverter cell, then `opt_expr`.
+- **CTS built a clock tree on PD**, about ten buffers and dummy loads, since the tree builder takes
+  every pin on a clock's net as a sink and ignores `set_sense`; with an earlier pairing it cloned
+  PD's inverter 19 times and the netlist converter met an unknown net. Fix: `set_cts_config
+  -skip_nets pd` in a pre-CTS hook, and the converter accepts the dummy loads (`clkload`).
+- **The whole-DAC code sweeps fell into gmin stepping** at up to eight codes a sweep, and the inl
+  bench took 66.6 Newton iterations a code at tt against 30.8 before power-down was added. Cause,
+  found by replacing devices one group at a time in the extracted netlist: the PMOS drain switches
+  of XP1 and XP2, gate at VSS, sat at the edge of saturation with P1D and P2D floating up to their
+  Vsg, and FIXED floated between two off switches. Fix: XS1 and XS2 are NMOS on BIAS_ON, in triode
+  while awake, and XFP holds FIXED at VDD except from release until the holds close. Keepers of
+  1 GOhm on DUMMY and the ring's drains did not help, so those nodes still float while awake.
+- **The planted fault of dac_bias (XP2's copies ten times) is no longer caught** by bias_compliance
+  (0.147 to 0.360 LSB against 0.5). Cause: the nmos drain switch XS2 works as a source follower
+  under the fault, so P2D rises to about 1.59 V and VBC by only 30 to 150 mV, where it rose by
+  0.5 V before. Kept as a listed miss in signoff/pending; the design is not weakened to show it.
