@@ -22,6 +22,11 @@ corners), through a row of 19 inverters supplied from VDG (dac_dumpdrive). A dum
 then sit near OUT, and a full-scale step moves them by at most 0.13 V, so little charge couples into
 VBN.
 
+PD powers the DAC down between LED phases: every unit current stops, the supply current falls to a
+few nanoamperes, code and range are kept, and the output is back within a few microseconds of PD
+falling. The mirror holds VBN on the units' gates while down, and the bias restores VBC with a
+fixed charge at release (Power-down).
+
 The analog core (array, switch row, driver row, mirror and bias) is drawn in Magic Tcl on the
 kit's device generators, and the decoder is placed and routed by the kit's OpenROAD flow. Every
 transistor bench simulates all six blocks from their extracted netlists (capacitance only). The
@@ -29,19 +34,17 @@ top level that joins them is not drawn and carries estimated wire loads.
 
 Figures here name the run that made them:
 
-- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit fadf588
-  with an empty HOME, 2026-12-23 from 06:32 to 06:50 UTC: ``signoff run`` of every configuration in
-  signoff/ (the five drawn blocks, then moolat), each SIGNOFF PASS.
-- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 04:59 to 05:13 UTC on the files of commit
-  f1c9d62: ``signoff sim`` of crossings/dynamics.toml, the range, supply and power-up benches at
-  the four corners of the sign-off run and the noise bench at tt and ss, on the same netlists.
-  Every figure equals that of the previous dynamics run (commit deb5775, with nodesets) to the
-  digits given here.
+- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit 2992311
+  with an empty HOME, 2026-12-23 from 10:57 to 11:34 UTC (CI 2209 s): ``signoff run`` of every configuration in signoff/ (the
+  five drawn blocks, then moolat). moolat, dac_array, dac_dumpdrive, dac_mirror and dac_switches ended SIGNOFF PASS; dac_bias ended SIGNOFF OPEN on its planted fault, a listed miss (signoff/pending). The rows, the timing and the power-down figures here are from this run; the sections on crossings, the carry, full-scale steps, switching charge, range change, supply step, noise, area and the model still give the figures of the sign-off run of fadf588 (2026-12-23, 06:32 to 06:50 UTC), before power-down, and are not refreshed.
+- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 11:49 to about 12:45 UTC, for the power-up, wake and wake_range benches only (range, supply and noise were not run again after power-down) on the files of commit 2992311: ``signoff sim``
+  of crossings/dynamics.toml, the range, supply, power-up, wake and wake_range benches at the four
+  corners of the sign-off run and the noise bench at tt and ss, on the same netlists.
 - *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
   benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
   fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners that
   the sign-off run leaves out. The analog core was extracted and the decoder ran from its gate
-  netlist.
+  netlist. That run predates power-down and was not repeated on its circuits.
 
 Block diagram
 -------------
@@ -118,8 +121,8 @@ Pins
 Timing against LE
 ~~~~~~~~~~~~~~~~~
 
-The latches hold the value of D7..D0 and RANGE present as LE falls. While LE is high a change of
-an input passes straight to the switches.
+The latches hold the value of D7..D0 and RANGE present as LE falls, or as PD rises while LE is
+high. While LE is high and PD low a change of an input passes straight to the switches.
 
 .. list-table::
    :header-rows: 1
@@ -130,13 +133,19 @@ an input passes straight to the switches.
      - margin of the routed decoder (sign-off run, flow bench)
    * - D7..D0, RANGE valid before LE falls (setup)
      - 5 ns
-     - 4.51 ns left (slow Liberty ss_100C_1v60, 5 % derate)
+     - 4.67 ns left (slow Liberty ss_100C_1v60, 5 % derate)
    * - D7..D0, RANGE held after LE falls (hold)
      - 1 ns
-     - 0.49 ns left (slow Liberty; 0.79 ns at ff_n40C_1v95)
+     - 0.26 ns left (slow Liberty; 0.70 ns at ff_n40C_1v95)
    * - LE high
      - 5 ns
-     - 4.47 ns left
+     - 4.41 ns left (0.57 ns needed)
+   * - D7..D0, RANGE valid before PD rises (setup)
+     - 5 ns
+     - 4.52 ns left (slow Liberty; 4.89 ns at ff_n40C_1v95)
+   * - D7..D0, RANGE held after PD rises (hold)
+     - 1 ns
+     - 0.43 ns left (slow Liberty; 0.83 ns at ff_n40C_1v95)
    * - update rate
      - 100 kS/s
      - one update every 10 us, as in the SFDR row
@@ -260,8 +269,26 @@ parameters from block runs on the same netlists. Every figure is from the sign-o
      - -
      - 50 of 50; SFDR 60.7 to 67.5 dBc
      - model
+   * - supply current while down
+     - I(VDD) + I(DUMP), code 255, the worse range, 1.8 V, 27 C, tt; the reference's own current apart (a row of the design's own)
+     - <= 20 nA
+     - 3.6 nA (2.3 nA I(VDD), 1.2 nA I(DUMP))
+     - printed at every corner (Power-down); 0.12 uA at ff
+     - extracted
+   * - output current while down
+     - OUT at 0.6 V, code 255, the worse range, every corner (a row of the design's own)
+     - <= 1 nA
+     - 0.146 nA
+     - 0.157 nA (ff)
+     - extracted
+   * - wake
+     - released after 1 ms down, to 0.5 LSB, codes 128 and 255, both ranges, tt (a row of the design's own; every corner in the dynamics run)
+     - <= 20 us
+     - 1.08 us high, 6.46 us low
+     - 6.46 us (low range)
+     - extracted
    * - decoder bench
-     - every input, LE hold, power-up; RTL, gate netlist and the routed netlist
+     - every input, LE hold, power-up, PD; RTL, gate netlist and the routed netlist
      - 0 disagreeing vectors
      - 0
      - 0
@@ -270,13 +297,13 @@ parameters from block runs on the same netlists. Every figure is from the sign-o
      - routed, slow and fast Liberty, 5 % derate
      - >= 0 ns
      - -
-     - 4.51 ns
+     - 4.52 ns
      - routed decoder
    * - decoder hold slack
      - routed, slow and fast Liberty, 5 % derate
      - >= 0 ns
      - -
-     - 0.49 ns
+     - 0.26 ns
      - routed decoder
    * - decoder DRC errors
      - KLayout's sky130 deck on the routed GDS
@@ -733,21 +760,123 @@ PD and LE
 
 PD rising closes the latches as LE falling does, so D7..D0 and RANGE must be stable 5 ns before PD
 rises and held 1 ns after it (constraints/dac_decoder.sdc, PD as a second clock). The routed
-decoder meets this with TBD_PD_SETUP ns of setup slack and TBD_PD_HOLD ns of hold slack (flow bench,
+decoder meets this with 4.52 ns of setup slack and 0.43 ns of hold slack (flow bench,
 sign-off run). While PD is high, LE may toggle or stay high: the latches keep code and range, and
 the switch lines read every group dumped. After PD falls, the outputs show the kept code at once,
 and the next LE rising loads new data as usual.
 
 Two cases give a longer wake than the table below. PD within range_settle of a RANGE update holds
 VBN in the middle of its range change, and the release finishes it: the wake is that of a range
-change (the wake_range bench, TBD_WAKE_RANGE us at the four corners, dynamics run). PD within the
+change (the wake_range bench, 24.1 to 30.8 us at the four corners, dynamics run). PD within the
 cold-start time after power-up holds VBN short of its level in the same way, and the release is then
 a cold start (the power-up bench's second case below).
 
 Figures
 ~~~~~~~
 
-TBD_PD_TABLE
+The supply and output currents while down are from the sign-off run (pd bench, every corner); the
+wake, cold starts and wake after a RANGE update are from the dynamics run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - figure
+     - tt
+     - ss
+     - ss_hot
+     - ff
+   * - supply current while down, I(VDD), nA (high / low)
+     - 2.27 / 2.43
+     - 2.42 / 2.5
+     - 2.42 / 2.5
+     - 108 / 117
+   * - supply current while down, I(DUMP), nA (high / low)
+     - 1.23 / 1.21
+     - 1.45 / 1.41
+     - 1.45 / 1.41
+     - 1.8 / 1.72
+   * - OUT current while down at 0.6 V, nA (high / low)
+     - 0.143 / 0.146
+     - 0.153 / 0.155
+     - 0.153 / 0.155
+     - 0.157 / 0.156
+   * - IREF awake and down, V, high range
+     - 0.481 / 0.480
+     - 0.459 / 0.458
+     - 0.459 / 0.458
+     - 0.427 / 0.426
+   * - IREF awake and down, V, low range
+     - 0.424 / 0.428
+     - 0.394 / 0.399
+     - 0.394 / 0.399
+     - 0.362 / 0.367
+   * - wake, code 128, us (high / low)
+     - 0.79 / 6.46
+     - 0.25 / 10.88
+     - 0.25 / 10.88
+     - 1.12 / 5.12
+   * - wake, code 255, us (high / low)
+     - 1.08 / 6.46
+     - 0.30 / 10.88
+     - 0.30 / 10.88
+     - 1.35 / 5.12
+   * - holds close after release, us (high / low)
+     - 6.45 / 6.46
+     - 10.87 / 10.87
+     - 10.87 / 10.87
+     - 5.11 / 5.11
+   * - held VBN before the close, from its level before entry, uV (high / low)
+     - -10 / 35
+     - -8 / 22
+     - -8 / 22
+     - -17 / 81
+   * - VBN step as the holds close, uV (high / low)
+     - 21 / -29
+     - 63 / 20
+     - 63 / 20
+     - -5 / -75
+   * - VBC back to 1 mV, us (high / low)
+     - 1.56 / 4.43
+     - 1.03 / 4.83
+     - 1.03 / 4.83
+     - 2.05 / 5.30
+   * - DR back to 1 mV, us (high / low)
+     - 1.04 / 3.72
+     - 0.85 / 4.02
+     - 0.85 / 4.02
+     - 1.39 / 4.27
+   * - VDG back to 5 mV, us (high / low)
+     - 1.05 / 3.16
+     - 1.36 / 3.50
+     - 1.36 / 3.50
+     - 0.68 / 2.26
+   * - cold start, PD low, settled after the ramp, us (high / low)
+     - 55.0 / 53.4
+     - 60.4 / 59.2
+     - 60.4 / 59.2
+     - 51.7 / 51.2
+   * - cold start, PD high until 20 us after the ramp, us (high / low)
+     - 77.6 / 76.6
+     - 81.9 / 81.4
+     - 81.9 / 81.4
+     - 73.6 / 73.8
+   * - cold start, peak sunk current, PD low, uA (high / low)
+     - 30.4 / 16.0
+     - 27.2 / 14.5
+     - 27.2 / 14.5
+     - 23.7 / 12.5
+   * - cold start, peak sunk current, PD high, uA (high / low)
+     - 92.7 / 92.7
+     - 109.5 / 109.5
+     - 109.5 / 109.5
+     - 87.1 / 87.1
+   * - wake after a RANGE update (high to low), us
+     - 24.1
+     - 30.8
+     - 30.8
+     - 24.9
+
 
 Output noise
 ------------

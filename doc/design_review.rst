@@ -348,37 +348,37 @@ dynamics run.
      - step prints charge_beyond_fc_high and _low and peak_beyond_ua_high and _low for 127 to 128;
        fullscale_high and fullscale_low print charge_beyond_fc and peak_beyond_ua, the larger of
        their two steps (bench::beyond, four tcltest cases).
-     - TBD_R28
+     - Sign-off run of 2992311 at tt: 127 to 128 6.9 fC high and 37.2 fC low; full scale 41.6 fC high and 74.8 fC low, peaks 24.5-24.9 uA. The datasheet states them; no row.
    * - R29
      - The held VBN keeps dac_bias running in power-down.
      - Every branch of the bias opens in series (drain switches on XP1, XP2 and XP3, XR1's source,
        VDG's stack). The pd bench prints I(VDD) and I(DUMP) apart at every corner; row pd_iq at tt,
        and the planted fault restart_while_down, named by pd_iq.
-     - TBD_R29
+     - Sign-off run of 2992311: pd_iq 3.6 nA at tt (I(VDD) 2.3, I(DUMP) 1.2 nA), 0.12 uA at ff, 70 C (not a row); the fault gives 122 uA and is caught.
    * - R30
      - IREF and the diode's own current do not switch together, and an ideal reference into a pin
        that opens runs away.
      - Two holds that both carry IREF awake (XH1, XH2); the mirror's ring as the dummy diode, with
        its drains on VDD from release until the holds close; every bench's reference has a
        compliance and 1 pF (bench::reference). The wake bench prints VBN's step as the holds close.
-     - TBD_R30
+     - Sign-off run of 2992311, tt: VBN steps by 21 uV (high) and -29 uV (low) as the holds close; IREF moves by 1.5 mV (high) and 3.7 mV (low) between awake and down.
    * - R31
      - The wake budget leaves out the bias's restart.
      - DR and VDG hold on their own capacitance; VBC is restored by a fixed charge. The wake bench
        prints the restart times of VBC, DR and VDG.
-     - TBD_R31
+     - Sign-off run of 2992311, tt: VBC back to 1 mV in 1.56 us (high) and about 4.5 us (low), DR and VDG in 1.04 us (high); the holds close 6.45 us after release.
    * - R32
      - The wake charge counts M1's overlap only.
      - VBN isolated across both edges of the N nodes, the diode's with the array's; the wake bench
        prints the held VBN's error just before the holds close; wake row at tt, every corner in the
        dynamics run.
-     - TBD_R32
+     - Sign-off run of 2992311, tt: the held VBN is -10 uV (high) and +35 uV (low) from its level before entry just before the close, after -42 mV at entry; wake 1.08 us high and 6.46 us low against 20 us.
    * - R33
      - VBN can be held at the wrong level.
      - The latches open while LE and not PD; D7..D0 and RANGE timed against PD's rise
        (constraints/dac_decoder.sdc); the decoder bench's PD cases; the wake_range bench enters
        power-down 0.5 us after a RANGE update.
-     - TBD_R33
+     - Decoder bench 0 disagreeing vectors; PD setup and hold slack 4.52 ns and 0.43 ns (flow bench). The wake_range run is in the dynamics run.
 
 The dump-gate level
 -------------------

@@ -61,8 +61,10 @@ GDS is committed. The last column is each block's drawn size, or "no" where it i
 
 ## Results
 
-From the sign-off run (`make signoff` in CI on a fresh clone of commit fadf588, 2026-12-23 from
-06:32 to 06:50 UTC), in which every configuration ended SIGNOFF PASS. Worst over the four corners
+From the sign-off run (`make signoff` in CI on a fresh clone of commit 2992311, 2026-12-23 from
+10:57 to 11:34 UTC), in which moolat and four blocks ended SIGNOFF PASS and dac_bias SIGNOFF OPEN
+on its planted fault, a listed miss. The power-down rows are from this run; the other figures
+below are those of fadf588's run, before power-down, and are not refreshed here. Worst over the four corners
 (tt 1.8 V 27 C, ss 1.6 V 0 C, ss_hot 1.6 V 70 C, ff 1.98 V 70 C) unless a corner is named, with
 the specification's gradient applied. signoff's table reads "met" on every row.
 
@@ -81,6 +83,9 @@ the specification's gradient applied. signoff's table reads "met" on every row.
 | model_agreement | <= 0.15 LSB | 0.00019 | 0.00032 | ss |
 | fs_rout_high (the project's) | >= 13.6 MOhm | 43.4 MOhm | 40.2 MOhm | ss |
 | sfdr_yield (stretch) | >= 45 of 50 | 50 of 50, SFDR 60.7 to 67.5 dBc | - | tt |
+| pd_iq, I(VDD) + I(DUMP) while down (the project's) | <= 20 nA at tt | 3.6 nA | - | tt |
+| pd_out, OUT at 0.6 V while down (the project's) | <= 1 nA | 0.146 nA | 0.157 nA | ff |
+| wake after 1 ms down (the project's) | <= 20 us at tt | 1.08 us high, 6.46 us low | - | tt |
 | decoder_bench | 0 vectors | 0 | 0 | RTL, gate and routed netlists |
 | flow_setup, flow_hold | >= 0 ns | 4.51 ns, 0.49 ns | - | slow and fast Liberty |
 | flow_drc, flow_lvs | 0 | 0, 0 | - | routed decoder |
@@ -101,11 +106,16 @@ four corners, and the noise at tt and ss:
 | range_settle, RANGE change at code 255 (the project's) | 24.7 to 29.5 us | <= 40 us |
 | supply step, VDD and DUMP 1.8 to 1.6 V and back in 1 us, code 255 | 1.8 to 3.4 LSB, back within 0.5 LSB 0.9 to 1.2 us after the edge | printed |
 | power-up, VDD ramped in 10 us, code 128 | settles 39.7 to 44.1 us after the ramp, peaks at 26.1 to 37.6 uA against 15.7 uA | printed |
+| wake after 1 ms down, codes 128 and 255, both ranges | 5.1 to 11.2 us (dynamics run of 2992311) | <= 20 us |
+| cold start, PD low throughout and PD high until 20 us after the ramp, code 128 | 73.8 to 81.9 us after the ramp | <= 100 us |
+| wake after power-down entered 0.5 us after a RANGE update, code 255 | 5.1 to 11.2 us (dynamics run of 2992311)R | printed |
 | output noise, code 255, high range (tt) | 38.6 pA/rtHz at 1 kHz, 218 pA/rtHz at 10 Hz, 3.53 nA rms over 0.1 Hz to 10 kHz | printed |
 
-Five planted faults, each a patch that signoff applies to a copy, are caught in the sign-off run:
-the array's drain slip by lvs, the mirror's by mirror_ratio, the bias's by bias_compliance and by
-fs_rout_high, and the decoder's by the decoder bench.
+Six planted faults, each a patch that signoff applies to a copy, run in the sign-off run: the
+array's drain slip is caught by lvs, the mirror's by mirror_ratio, the decoder's by the decoder
+bench and the power-down fault (RESTART high while down) by pd_iq. The bias's mirror slip is caught
+by fs_rout_high but no longer by bias_compliance, since the drain switch XS2 of power-down limits
+the branch it overdrives; that miss stands in signoff/pending.
 
 ## Pins
 
@@ -153,7 +163,7 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list, signo
 CI prints.
 
 CI (.ci/run) installs what it uses, runs `make test` with an empty HOME, and prints its wall time at
-the end. It took 1172 s on 8 cores for commit fadf588 (doc/design_review.rst, runs and run time).
+the end. It took 2209 s on 8 cores for commit 2992311, over the 30 minutes allowed (signoff/pending, runtime_ci).
 
 ## Layout of the repository
 
