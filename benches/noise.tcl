@@ -12,8 +12,9 @@ set blocks {xarr array xmir mirror xbias bias xsw switches}
 # with the transistor decoder the noise analysis's own operating point fell back to a transient one
 # (59094 iterations) although an op just before it had converged. The stand-in's B sources are
 # noiseless, and the decoder's noise would not reach OUT anyway, since the switch gates sit at the
-# rails. IREF is an ideal current source, which ngspice takes as noiseless. The reference's own
-# noise, multiplied by the mirror ratio as the diode's is, comes on top of these figures.
+# rails. IREF comes from an ideal current source, which ngspice takes as noiseless, beside a clamp
+# diode carrying under 0.1 pA. The reference's own noise, multiplied by the mirror ratio as the
+# diode's is, comes on top of these figures.
 proc noise_deck {range} {
     variable load
     variable codes

@@ -9,8 +9,7 @@ set from 150e-6
 set tmax 2e-6
 
 bench::main {
-    set v [bench::vdd]
-    set pd [format "0 0 %g 0 %g %g" $entry [expr {$entry + 1e-9}] $v]
+    set pd [bench::pd_wave $entry]
     foreach range {high low} {
         # gear: the trapezoidal rule rang by +-23 nA about a 2 nA supply current from step to step
         set cols [bench::pd_run pd_$range "pd: down from 2 us" $range $code $pd $stop $tmax \

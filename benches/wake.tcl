@@ -17,7 +17,7 @@ bench::main {
     set v [bench::vdd]
     set release [expr {$entry + $down}]
     set stop [expr {$release + $tail}]
-    set pd [format "0 0 %g 0 %g %g %g %g %g 0" $entry [expr {$entry + 1e-9}] $v $release $v [expr {$release + 1e-9}]]
+    set pd [bench::pd_wave $entry $release]
     set worst 0.0
     foreach range $ranges {
         foreach code $codes {

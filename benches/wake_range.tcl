@@ -16,7 +16,7 @@ bench::main {
     set final [lindex [bench::echoed [bench::settled wake_range_dc $code] i_low] 0]
     if {$final <= 0} { error "wake_range: code $code sinks $final A at low range" }
     set range [format "0 %g %g %g %g 0" $v $change $v [expr {$change + 1e-9}]]
-    set pd [format "0 0 %g 0 %g %g %g %g %g 0" $entry [expr {$entry + 1e-9}] $v $release $v [expr {$release + 1e-9}]]
+    set pd [bench::pd_wave $entry $release]
     set cols [bench::pd_run wake_range "wake_range: RANGE high to low, then 1 ms down" $range $code $pd $stop $tmax \
         "xdut.vbn"]
     set time [dict get $cols time]

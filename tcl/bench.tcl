@@ -19,6 +19,7 @@ proc bench::vdd {} { return [expr {double([bench::env SIGNOFF_VDD])}] }
 # the output is judged to 0.01 LSB, 4e-5 of full scale, where the default reltol would be 0.26 LSB
 # (design review R3). MOOLAT_TOL_SCALE divides every tolerance, for the rerun at a tenth.
 # gmin 1e-15 S: at the default 1e-12 S the code sweeps fell into gmin stepping (notes/failures.md).
+# KLU: the same Newton steps at about half the time of ngspice's default solver on the whole DAC.
 proc bench::options {kind} {
     set s 1.0
     if {[info exists ::env(MOOLAT_TOL_SCALE)]} { set s [expr {double($::env(MOOLAT_TOL_SCALE))}] }
@@ -27,7 +28,7 @@ proc bench::options {kind} {
     } else {
         set reltol 1e-5; set abstol 1e-14; set vntol 1e-8
     }
-    return [format ".options reltol=%g abstol=%g vntol=%g chgtol=%g gmin=1e-15 itl1=300 itl2=300" \
+    return [format ".options reltol=%g abstol=%g vntol=%g chgtol=%g gmin=1e-15 itl1=300 itl2=300 klu" \
         [expr {$reltol/$s}] [expr {$abstol/$s}] [expr {$vntol/$s}] [expr {1e-16/$s}]]
 }
 
@@ -43,13 +44,15 @@ proc bench::head {title kind {first ""}} {
         [bench::options $kind]] \n]
 }
 
-# the outside reference: 1 uA with 0.2 V or more across it, falling to 0 as the pin reaches its
-# supply, as a PMOS output in triode, and the pin's 1 pF; an ideal source would drive the pin to any
-# voltage whenever it opens (the holds of power-down, a cold start)
+# the outside reference: 1 uA once its supply passes 1.2 V, falling to 0 as the pin comes within
+# about 0.2-0.5 V of that supply, as a PMOS output would, and the pin's 1 pF; an ideal source would
+# drive the pin to any voltage whenever it opens (the holds of power-down, a cold start). The fall
+# is a diode from the pin to half the supply, under 0.1 pA at the pin's 0.5-0.9 V awake: a source
+# shaped by min and max of the pin's own voltage tripled the code sweeps' Newton iterations at ss.
 proc bench::reference {supply} {
-    set headroom {max(0, min(1, v(vrefs, iref) / 0.2))}
-    return [join [list "vrefs vrefs 0 $supply" "biref vrefs iref i = 1u * $headroom * (2 - $headroom)" \
-        "cref iref 0 1p"] \n]
+    return [join [list "vrefs vrefs 0 $supply" "bsource vrefs iref i = 1u * min(1, v(vrefs) / 1.2)" \
+        "eclamp clamp 0 vrefs 0 0.5" "dclamp iref clamp reference_clamp" \
+        ".model reference_clamp d is=1e-15" "cref iref 0 1p"] \n]
 }
 
 # DUMP and IREF on sources of their own, so that I(VDD) is the quiescent current alone (R8); PD low
@@ -554,6 +557,14 @@ proc bench::update_run {name title range updates stop tmax nodes} {
     set cols [bench::read_data $dir/$name.data]
     if {[lindex [dict get $cols time] end] < 0.99 * $stop} { error "bench: the transient of $name stopped early" }
     return $cols
+}
+
+# PD's pwl points: low, up 1 ns after entry and, with a release, down 1 ns after it
+proc bench::pd_wave {entry {release ""}} {
+    set v [bench::vdd]
+    set points [list 0 0 $entry 0 [expr {$entry + 1e-9}] $v]
+    if {$release ne ""} { lappend points $release $v [expr {$release + 1e-9}] 0 }
+    return [join [lmap p $points {format %.12g $p}]]
 }
 
 # a transient of the whole DAC at a code into the TIA load, LE high, PD through a driver from the

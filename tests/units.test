@@ -129,6 +129,16 @@ test at-before-start {a time before the first sample is an error} -body {
     set m
 } -result {bench: no sample at or before 0.5 s}
 
+test pd-wave-entry {PD rises 1 ns after entry and stays up} -body {
+    set ::env(SIGNOFF_VDD) 1.8
+    bench::pd_wave 2e-06
+} -cleanup { unset ::env(SIGNOFF_VDD) } -result {0 0 2e-06 0 2.001e-06 1.8}
+
+test pd-wave-release {with a release, PD falls 1 ns after it} -body {
+    set ::env(SIGNOFF_VDD) 1.6
+    bench::pd_wave 2e-06 0.001002
+} -cleanup { unset ::env(SIGNOFF_VDD) } -result {0 0 2e-06 0 2.001e-06 1.6 0.001002 1.6 0.001002001 0}
+
 # a start-up file in a folder of tests/cases stands for signoff's; the copy goes to a temporary folder
 proc sweep_init {case} {
     set ::env(SPICE_USERINIT_DIR) [file join $::root tests cases $case]

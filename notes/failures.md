@@ -323,3 +323,13 @@ Each: what failed, its cause, its fix. Newest last.
   (0.147 to 0.360 LSB against 0.5). Cause: the nmos drain switch XS2 works as a source follower
   under the fault, so P2D rises to about 1.59 V and VBC by only 30 to 150 mV, where it rose by
   0.5 V before. Kept as a listed miss in signoff/pending; the design is not weakened to show it.
+- **inl at ss did not finish within signoff's 30 minutes on CI** (16.7 minutes here, 150 Newton
+  iterations a code, against 4.1 minutes and 38 before power-down). Cause, found by swapping one
+  part at a time in the extracted sweep at ss: the benches' reference, a B source whose current was
+  shaped by min and max of the pin's own voltage, and the holds in IREF's path; with the reference
+  an ideal source the high-range sweep took 24283 iterations against 31979, with the holds as
+  resistors as well 14687. Fix: the reference is an ideal source with a clamp diode to half its
+  supply (17941 iterations), and every deck uses the KLU solver, which took the same sweep from
+  186 s to 66 s. The holds stay MOSFETs.
+- **PD's release edge was two pwl points at one time**: `format %g` wrote 1.002001 ms as 1.002 ms.
+  Fix: bench::pd_wave writes twelve digits, with a tcltest case on the release edge.
