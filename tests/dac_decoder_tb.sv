@@ -47,6 +47,16 @@ module dac_decoder_tb;
     end
   endtask
 
+  // a code and range through the latches, then held
+  task automatic latch(input int code, input int rg);
+    le = 1'b1;
+    d = code[7:0];
+    range_i = rg[0];
+    #20;
+    le = 1'b0;
+    #5;
+  endtask
+
   initial begin
     // power-up: le high from time zero, every output known one vector later
     le = 1'b1;
@@ -69,12 +79,7 @@ module dac_decoder_tb;
     // hold: every latched input against every later input, then reopen
     for (int hr = 0; hr < 2; hr++) begin
       for (int hc = 0; hc < 256; hc++) begin
-        le = 1'b1;
-        d = hc[7:0];
-        range_i = hr[0];
-        #20;
-        le = 1'b0;
-        #5;
+        latch(hc, hr);
         for (int rg = 0; rg < 2; rg++) begin
           for (int c = 0; c < 256; c++) begin
             d = c[7:0];
@@ -97,12 +102,7 @@ module dac_decoder_tb;
     // held high; the latched code back as soon as pd falls, then followed again
     for (int hr = 0; hr < 2; hr++) begin
       for (int hc = 0; hc < 256; hc++) begin
-        le = 1'b1;
-        d = hc[7:0];
-        range_i = hr[0];
-        #20;
-        le = 1'b0;
-        #5;
+        latch(hc, hr);
         pd = 1'b1;
         #5;
         check(dumped_of(hr), "pd risen, le low");
