@@ -34,17 +34,19 @@ top level that joins them is not drawn and carries estimated wire loads.
 
 Figures here name the run that made them:
 
-- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit 2992311
-  with an empty HOME, 2026-12-23 from 10:57 to 11:34 UTC (CI 2209 s): ``signoff run`` of every configuration in signoff/ (the
-  five drawn blocks, then moolat). moolat, dac_array, dac_dumpdrive, dac_mirror and dac_switches ended SIGNOFF PASS; dac_bias ended SIGNOFF OPEN on its planted fault, a listed miss (signoff/pending). The rows, the timing and the power-down figures here are from this run; the sections on crossings, the carry, full-scale steps, switching charge, range change, supply step, noise, area and the model still give the figures of the sign-off run of fadf588 (2026-12-23, 06:32 to 06:50 UTC), before power-down, and are not refreshed.
-- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 11:49 to about 12:45 UTC, for the power-up, wake and wake_range benches only (range, supply and noise were not run again after power-down) on the files of commit 2992311: ``signoff sim``
-  of crossings/dynamics.toml, the range, supply, power-up, wake and wake_range benches at the four
+- *The sign-off run*: ``make signoff`` inside CI's ``make test`` on a fresh clone of commit b25295e
+  with an empty HOME, 2026-12-23 from 17:02 to 17:25 UTC (CI 1367 s): ``signoff run`` of every
+  configuration in signoff/ (the five drawn blocks, then moolat). moolat, dac_array,
+  dac_dumpdrive, dac_mirror and dac_switches ended SIGNOFF PASS; dac_bias ended SIGNOFF OPEN on its
+  planted fault, a listed miss (signoff/pending).
+- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 18:00 to 18:20 UTC on the files of commit 3cdfaeb
+  (b25295e's circuits and benches with a tidier decoder testbench): ``signoff sim`` of
+  crossings/dynamics.toml, the range, supply, power-up, wake and wake_range benches at the four
   corners of the sign-off run and the noise bench at tt and ss, on the same netlists.
-- *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
-  benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
-  fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners that
-  the sign-off run leaves out. The analog core was extracted and the decoder ran from its gate
-  netlist. That run predates power-down and was not repeated on its circuits.
+- *The crossing run*: ``make crossings`` of 2026-12-23 from 18:22 to 18:40 UTC, on the files of
+  commit 3cdfaeb: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step, fullscale) and
+  of each drawn block's crossing configuration (its own bench) at eleven corners that the sign-off
+  run leaves out, with every block, the routed decoder too, extracted.
 
 Block diagram
 -------------
@@ -207,37 +209,37 @@ parameters from block runs on the same netlists. Every figure is from the sign-o
      - INL <= 1 and DNL <= 0.5 LSB; low range, ss, 1.6 V, 0 C; 50 samples
      - >= 45 of 50
      - -
-     - 50 of 50; INL at most 0.341 LSB, DNL at most 0.275 LSB
+     - 50 of 50; INL at most 0.343 LSB, DNL at most 0.242 LSB
      - extracted
    * - full-scale change over OUT
      - OUT 0.35 to 1.2 V, high range, 1.6 V, every corner
      - <= 0.5 LSB
      - 0.116
-     - 0.121 (ff)
+     - 0.122 (ff)
      - extracted
    * - settling, 127 to 128
      - to 0.5 LSB, high range
      - <= 2 us
-     - 0.028 us
-     - 0.048 us (ss)
+     - 0.033 us
+     - 0.051 us (ss)
      - extracted
    * - settling, 127 to 128
      - to 0.5 LSB, low range
      - <= 6 us
      - 0.156 us
-     - 0.203 us (ff)
+     - 0.202 us (ff)
      - extracted
    * - settling, 0 to 255 and 255 to 0
      - to 0.5 LSB, high range, the worse of the two (a row of the design's own)
      - <= 2 us
-     - 0.099 us
-     - 0.105 us (ss)
+     - 0.101 us
+     - 0.108 us (ss)
      - extracted
    * - settling, 0 to 255 and 255 to 0
      - to 0.5 LSB, low range, the worse of the two (a row of the design's own)
      - <= 6 us
-     - 0.192 us
-     - 0.225 us (ss_hot)
+     - 0.190 us
+     - 0.224 us (ss_hot)
      - extracted
    * - full-scale ratio
      - high range over low range, every corner
@@ -248,38 +250,38 @@ parameters from block runs on the same netlists. Every figure is from the sign-o
    * - quiescent current
      - I(VDD), 1.8 V, 27 C, tt; output and dump currents excluded
      - <= 15 uA
-     - 7.94 uA high, 1.27 uA low
-     - 7.94 uA (high)
+     - 7.92 uA high, 1.27 uA low
+     - 7.92 uA (high)
      - extracted
    * - model agreement
      - largest INL difference, model against transistors, every code, both ranges
      - <= 0.15 LSB
-     - 0.00019 LSB
-     - 0.00032 LSB (ss)
+     - 0.00035 LSB
+     - 0.00043 LSB (ss_hot)
      - model and extracted
    * - full-scale output resistance
      - seen by the model, high range, from its block run (a row of the design's own)
      - >= 13.6 MOhm
-     - 43.4 MOhm
-     - 40.2 MOhm (ss)
+     - 42.8 MOhm
+     - 39.7 MOhm (ss)
      - extracted
    * - SFDR yield (stretch)
      - SFDR >= 50 dBc, 1000.98 Hz full-scale sine at 100 kS/s, both ranges, tt, 50 samples; static (the model's output at the end of each update)
      - >= 45 of 50
      - -
-     - 50 of 50; SFDR 60.7 to 67.5 dBc
+     - not measured: 48 of 48 that ran, SFDR 61.9 to 67.5 dBc; in 2 samples the block run's operating point fell back to a transient one (signoff/pending)
      - model
    * - supply current while down
      - I(VDD) + I(DUMP), code 255, the worse range, 1.8 V, 27 C, tt; the reference's own current apart (a row of the design's own)
      - <= 20 nA
-     - 3.6 nA (2.3 nA I(VDD), 1.2 nA I(DUMP))
+     - 3.6 nA (2.3 nA I(VDD), 1.3 nA I(DUMP))
      - printed at every corner (Power-down); 0.12 uA at ff
      - extracted
    * - output current while down
      - OUT at 0.6 V, code 255, the worse range, every corner (a row of the design's own)
      - <= 1 nA
      - 0.146 nA
-     - 0.157 nA (ff)
+     - 0.156 nA (ss_hot)
      - extracted
    * - wake
      - released after 1 ms down, to 0.5 LSB, codes 128 and 255, both ranges, tt (a row of the design's own; every corner in the dynamics run)
@@ -336,7 +338,7 @@ drc and lvs clean:
    * - dac_switches
      - INL of the current that the switches alone steer into OUT, nominal group currents
      - <= 0.8 LSB
-     - 2.9e-6 LSB
+     - 3.0e-6 LSB
    * - dac_dumpdrive
      - distance of a DG output from VDG or VSS, all 19 lines, both states
      - <= 1 mV
@@ -363,7 +365,7 @@ Other figures of the same run, at tt unless a corner range is given:
    * - step between codes 0 and 255 into the TIA load (inl bench)
      - 122.5 nA high, 30.6 nA low
    * - full-scale output resistance (model's block run)
-     - 43.4 MOhm high (40.2 to 49.1 over the four corners), 96.9 MOhm low
+     - 42.8 MOhm high (39.7 to 49.5 over the four corners), 96.5 MOhm low
    * - each unit's output resistance at OUT = 0.35 V, high range (compliance bench)
      - at least 4.5 GOhm over the four corners
    * - sequential placement with the same gradient (inl bench)
@@ -371,13 +373,13 @@ Other figures of the same run, at tt unless a corner range is given:
    * - VDG, the dump gates' high level (dac_bias bench, 1.6 V)
      - 1.12 V (ff) to 1.37 V (ss)
    * - the bias's own current (dac_bias bench, 1.6 V)
-     - 4.81 to 4.84 uA over the four corners
+     - 4.78 to 4.88 uA over the four corners
    * - VDG's sag at a full-scale step (fullscale_high and fullscale_low benches)
      - 83 to 99 mV over the four corners
    * - dump-gate driver delay (dac_dumpdrive bench)
      - rise 0.59 to 0.89 ns and fall 0.20 to 0.44 ns over the four corners
    * - kick at OUT as LE falls and D moves with the latches holding (fullscale_high and _low)
-     - 20 nA high, 25 nA low, under 1 ns wide (12 to 31 nA over the four corners)
+     - 25 nA high, 30 nA low, under 1 ns wide (17 to 34 nA over the four corners)
 
 Crossings
 ~~~~~~~~~
@@ -399,80 +401,80 @@ the supply at 1.6 V, as its row says, and runs both ranges. Every row holds at e
      - array_inl, LSB
    * - ff_1v6_hot
      - ff, 1.6 V, 70 C, low R and C
-     - 0.116 / 0.196
-     - 0.042 / 0.218
-     - 0.080 / 0.231
-     - 4.0016
+     - 0.122 / 0.219
+     - 0.040 / 0.218
+     - 0.083 / 0.231
+     - 4.0014
      - 0.087
    * - ff_1v6_cold
      - ff, 1.6 V, 0 C, low R and C
-     - 0.126 / 0.237
-     - 0.025 / 0.149
-     - 0.097 / 0.192
-     - 4.0032
+     - 0.132 / 0.259
+     - 0.032 / 0.149
+     - 0.100 / 0.194
+     - 4.0030
      - 0.109
    * - ss_1v98_cold
      - ss, 1.98 V, 0 C, high R and C
-     - 0.104 / 0.199
-     - 0.051 / 0.107
-     - 0.105 / 0.060
-     - 4.0034
+     - 0.109 / 0.218
+     - 0.053 / 0.107
+     - 0.108 / 0.061
+     - 4.0032
      - 0.109
    * - sf_1v6_cold
      - sf, 1.6 V, 0 C
-     - 0.131 / 0.246
-     - 0.009 / 0.162
-     - 0.093 / 0.207
-     - 4.0032
+     - 0.137 / 0.269
+     - 0.015 / 0.162
+     - 0.096 / 0.206
+     - 4.0030
      - 0.109
    * - sf_1v6_hot
      - sf, 1.6 V, 70 C
-     - 0.120 / 0.203
-     - 0.047 / 0.231
-     - 0.073 / 0.236
-     - 4.0016
+     - 0.126 / 0.227
+     - 0.046 / 0.231
+     - 0.076 / 0.244
+     - 4.0014
      - 0.087
    * - fs_1v6_cold
      - fs, 1.6 V, 0 C
-     - 0.099 / 0.189
-     - 0.051 / 0.108
-     - 0.106 / 0.112
-     - 4.0034
+     - 0.104 / 0.208
+     - 0.054 / 0.106
+     - 0.108 / 0.099
+     - 4.0032
      - 0.109
    * - fs_1v6_hot
      - fs, 1.6 V, 70 C
-     - 0.095 / 0.161
-     - 0.010 / 0.182
-     - 0.098 / 0.217
-     - 4.0017
+     - 0.100 / 0.181
+     - 0.024 / 0.182
+     - 0.101 / 0.217
+     - 4.0015
      - 0.087
    * - tt_cold
      - tt, 1.8 V, 0 C
-     - 0.115 / 0.218
-     - 0.043 / 0.128
-     - 0.103 / 0.159
-     - 4.0033
+     - 0.120 / 0.239
+     - 0.046 / 0.128
+     - 0.105 / 0.159
+     - 4.0031
      - 0.109
    * - tt_hot
      - tt, 1.8 V, 70 C
-     - 0.108 / 0.182
-     - 0.031 / 0.198
-     - 0.091 / 0.218
-     - 4.0017
+     - 0.113 / 0.204
+     - 0.028 / 0.199
+     - 0.093 / 0.221
+     - 4.0015
      - 0.087
    * - ss_low_rc
      - ss, 1.6 V, 0 C, low R and C
-     - 0.104 / 0.199
-     - 0.047 / 0.123
-     - 0.104 / 0.156
-     - 4.0033
+     - 0.109 / 0.218
+     - 0.051 / 0.122
+     - 0.108 / 0.155
+     - 4.0031
      - 0.109
    * - ff_high_rc
      - ff, 1.98 V, 70 C, high R and C
-     - 0.116 / 0.196
-     - 0.033 / 0.202
-     - 0.090 / 0.214
-     - 4.0016
+     - 0.122 / 0.219
+     - 0.032 / 0.202
+     - 0.092 / 0.218
+     - 4.0014
      - 0.087
 
 Limits: compliance 0.5 LSB (high range), settling 2 and 6 us for both the carry and the full-scale
@@ -486,24 +488,24 @@ rows, ratio 3.94 to 4.06, array_inl 0.8 LSB. The blocks' own rows held at every 
      - over the eleven crossings
      - beside it
    * - switches_inl
-     - at most 3.0e-6 LSB
+     - at most 3.1e-6 LSB
      - -
    * - mirror_ratio
      - 3.9992 to 3.9994
      - -
    * - bias_compliance
      - 0.153 to 0.187 LSB
-     - VDG 1.08 V (sf_1v6_hot) to 1.42 V (fs_1v6_cold), bias current 4.80 to 4.85 uA
+     - VDG 1.08 V (sf_1v6_hot) to 1.44 V (fs_1v6_cold), bias current 4.78 to 4.88 uA
    * - dumpdrive_levels
      - at most 1.3e-5 mV
      - rise 0.55 to 0.99 ns, fall 0.20 to 0.44 ns
 
 At the cold corners the low range's M1 misses vdsat + 100 mV by up to 14.4 mV (m1_margin_mv_low,
-ff_1v6_cold), as at ss, and its full scale still moves at most 0.246 LSB over 0.35 to 1.2 V
-(sf_1v6_cold). Over the crossings, VDG sags by 82 to 104 mV at a full-scale step, a switched
-group's S node dips by 8.4 to 14.2 mV at the carry, the carry's glitch lies between -29 and
-+63 fC, and VBN is kicked by at most 213 uV at a full-scale step (sf_1v6_hot). No block stopped
-working. The crossings have not been run again with the routed decoder extracted.
+ff_1v6_cold), as at ss, and its full scale still moves at most 0.269 LSB over 0.35 to 1.2 V
+(sf_1v6_cold). Over the crossings, VDG sags by 74 to 104 mV at a full-scale step, a switched
+group's S node dips by 7.7 to 13.9 mV at the carry, the carry's glitch lies between -33 and
++62 fC, and VBN is kicked by at most 205 uV at a full-scale step (sf_1v6_hot). No block stopped
+working.
 
 The carry
 ---------
@@ -524,25 +526,25 @@ switches are both off. Sign-off run, 127 to 128, each range settled to 0.5 LSB:
      - S dip, mV (high / low)
      - VBN kick, uV (high / low)
    * - tt
-     - 0.028 / 0.156
-     - -10 / +35
-     - 12.8 / 8.8
-     - 9.0 / 6.3
+     - 0.033 / 0.156
+     - -12 / +35
+     - 12.6 / 8.8
+     - 9.3 / 5.6
    * - ss
-     - 0.048 / 0.123
-     - -21 / +24
-     - 9.7 / 9.2
-     - 9.3 / 7.9
+     - 0.051 / 0.122
+     - -26 / +23
+     - 9.5 / 9.2
+     - 8.8 / 7.9
    * - ss_hot
-     - 0.027 / 0.195
-     - +2 / +49
-     - 10.5 / 8.5
-     - 9.0 / 5.7
+     - 0.009 / 0.194
+     - -2 / +48
+     - 9.7 / 8.4
+     - 8.3 / 5.2
    * - ff
-     - 0.033 / 0.203
-     - +5 / +50
-     - 10.3 / 8.4
-     - 9.4 / 7.8
+     - 0.032 / 0.202
+     - +4 / +50
+     - 11.4 / 8.4
+     - 9.0 / 8.2
 
 The limits are 2 us at high range and 6 us at low range. The step plot below shows both ranges.
 
@@ -566,25 +568,25 @@ and back, the worse of the two settling times:
      - VBN kick, uV (high / low)
      - VBC kick, mV (high / low)
    * - tt
-     - 0.099
-     - 0.192
-     - 101 / 99
-     - 2.8 / 2.6
+     - 0.101
+     - 0.190
+     - 104 / 95
+     - 2.9 / 2.6
    * - ss
-     - 0.105
-     - 0.156
-     - 141 / 50
-     - 3.7 / 1.5
+     - 0.108
+     - 0.155
+     - 151 / 46
+     - 4.0 / 1.5
    * - ss_hot
-     - 0.094
-     - 0.225
-     - 65 / 136
-     - 1.9 / 3.7
+     - 0.096
+     - 0.224
+     - 74 / 129
+     - 2.2 / 3.5
    * - ff
-     - 0.090
-     - 0.213
-     - 60 / 163
-     - 2.6 / 4.4
+     - 0.092
+     - 0.218
+     - 58 / 157
+     - 2.5 / 4.2
 
 255 to 0 settles within 0.032 us (high) and 0.085 us (low). Limits: 2 us high, 6 us low.
 The rise is judged until LE falls for the next update: the routed decoder couples LE's fall and
@@ -611,28 +613,29 @@ and 255 to 0 (charge_beyond_fc and peak_beyond_ua). No row holds these; the plan
      - full scale, fC (high / low)
      - its peak, uA (high / low)
    * - tt
-     - 5.6 / 37.6
-     - 0.9 / 1.5
+     - 6.9 / 37.2
+     - 1.0 / 1.5
      - 42 / 75
-     - 24.6 / 25.0
+     - 24.5 / 24.9
    * - ss
-     - 15.1 / 24.8
-     - 1.4 / 0.8
-     - 31 / 52
-     - 17.5 / 18.3
+     - 19.6 / 24.0
+     - 1.7 / 0.8
+     - 38 / 52
+     - 17.4 / 18.2
    * - ss_hot
-     - 3.2 / 53.4
-     - 0.5 / 2.3
-     - 30 / 80
-     - 17.9 / 18.8
+     - 1.7 / 52.6
+     - 0.4 / 2.2
+     - 29 / 75
+     - 17.8 / 18.7
    * - ff
-     - 6.0 / 55.4
+     - 5.0 / 55.1
      - 0.9 / 2.5
      - 56 / 98
-     - 31.2 / 31.4
+     - 31.1 / 31.3
 
 The full-scale peaks come at 255 to 0, about 1 ns after LE rises, 1.1 to 1.4 ns wide at half
-height at high range and 2.2 to 2.4 ns at low (read from the sign-off run's waveforms). The
+height at high range and 2.2 to 2.4 ns at low (read from the waveforms of fadf588's sign-off run,
+before power-down). The
 design review's own bench gave up to 173 fC at low range for 0 to 127 at ff, a step that no bench
 here runs. The model carries no switching charge (R19).
 
@@ -659,45 +662,45 @@ its own supply.
      - ss_hot
      - ff
    * - range_settle, the worse direction, us
-     - 26.5
-     - 24.7
-     - 29.5
-     - 29.5
+     - 26.8
+     - 25.0
+     - 29.8
+     - 29.9
    * - RANGE high to low, us
-     - 18.8
-     - 17.4
-     - 21.1
-     - 21.1
+     - 19.1
+     - 17.6
+     - 21.4
+     - 21.4
    * - RANGE low to high, us
-     - 26.5
-     - 24.7
-     - 29.5
-     - 29.5
+     - 26.8
+     - 25.0
+     - 29.8
+     - 29.9
    * - VBN step between the ranges, mV
      - 57
      - 52
      - 65
      - 65
    * - supply step, largest departure, LSB (high / low)
-     - 2.10 / 2.93
-     - 2.33 / 3.37
-     - 1.87 / 2.64
-     - 1.84 / 2.69
+     - 2.52 / 3.71
+     - 2.92 / 4.25
+     - 2.26 / 3.33
+     - 2.17 / 3.11
    * - supply step, back within 0.5 LSB after the return edge, us (high / low)
-     - 1.13 / 1.00
-     - 1.18 / 0.98
-     - 0.99 / 0.89
-     - 1.04 / 1.00
+     - 1.67 / 1.14
+     - 1.88 / 1.13
+     - 1.52 / 1.06
+     - 1.49 / 1.16
    * - power-up, settled after the ramp, us (high / low)
-     - 42.7 / 41.1
-     - 44.1 / 42.2
-     - 43.5 / 42.2
-     - 40.5 / 39.7
+     - 55.0 / 53.5
+     - 59.5 / 57.4
+     - 60.7 / 59.5
+     - 51.7 / 51.3
    * - power-up, peak sunk current, uA (high / low)
-     - 32.7 / 17.5
-     - 37.6 / 20.4
-     - 28.6 / 15.8
-     - 26.1 / 15.6
+     - 30.4 / 16.0
+     - 33.8 / 19.6
+     - 27.2 / 14.5
+     - 23.7 / 12.5
    * - code 128 settled, uA (high / low)
      - 15.68 / 3.92
      - 15.65 / 3.91
@@ -706,10 +709,13 @@ its own supply.
 
 range_settle is a row of the design's own, at most 40 us at every corner. The supply step's
 largest departure comes during the 1 us edges, where the supply couples into OUT, and the current
-at 1.6 V differs from that at 1.8 V by at most 0.17 LSB. At power-up VBC stays near 0.07 V
-until IREF alone has charged VBN to 0.39 to 0.51 V, 28 to 34 us after the ramp starts (the run's
-saved VBN and VBC, high range), and the sunk current overshoots as VBC rises. This wait sets the
-40 to 44 us.
+at 1.6 V differs from that at 1.8 V by at most 0.10 LSB. Power-down added series switches to
+the bias and the holds to the mirror, and the supply step's departure grew from 1.8-3.4 LSB to
+2.2-4.3 LSB (dynamics run of f1c9d62, before power-down). At power-up VBC stays low until IREF alone
+has charged VBN, and the sunk current overshoots as VBC rises. Before power-down this wait set
+40 to 44 us; power-up now settles 51 to 61 us after the ramp. With PD low the holds stay open
+until the release timer trips, which the restart before power-down did not have; this run does
+not separate the terms.
 
 Power-down
 ----------
@@ -767,7 +773,7 @@ and the next LE rising loads new data as usual.
 
 Two cases give a longer wake than the table below. PD within range_settle of a RANGE update holds
 VBN in the middle of its range change, and the release finishes it: the wake is that of a range
-change (the wake_range bench, 24.1 to 30.8 us at the four corners, dynamics run). PD within the
+change (the wake_range bench, 23.9 to 30.8 us at the four corners, dynamics run). PD within the
 cold-start time after power-up holds VBN short of its level in the same way, and the release is then
 a cold start (the power-up bench's second case below).
 
@@ -787,95 +793,95 @@ wake, cold starts and wake after a RANGE update are from the dynamics run.
      - ss_hot
      - ff
    * - supply current while down, I(VDD), nA (high / low)
-     - 2.27 / 2.43
-     - 2.42 / 2.5
-     - 2.42 / 2.5
-     - 108 / 117
+     - 2.32 / 2.43
+     - 0.81 / 0.77
+     - 2.47 / 2.44
+     - 107 / 117
    * - supply current while down, I(DUMP), nA (high / low)
-     - 1.23 / 1.21
-     - 1.45 / 1.41
-     - 1.45 / 1.41
-     - 1.8 / 1.72
+     - 1.26 / 1.21
+     - 1.14 / 1.08
+     - 1.48 / 1.37
+     - 1.79 / 1.71
    * - OUT current while down at 0.6 V, nA (high / low)
-     - 0.143 / 0.146
-     - 0.153 / 0.155
-     - 0.153 / 0.155
-     - 0.157 / 0.156
+     - 0.146 / 0.146
+     - 0.145 / 0.144
+     - 0.156 / 0.151
+     - 0.156 / 0.155
    * - IREF awake and down, V, high range
      - 0.481 / 0.480
-     - 0.459 / 0.458
+     - 0.523 / 0.522
      - 0.459 / 0.458
      - 0.427 / 0.426
    * - IREF awake and down, V, low range
      - 0.424 / 0.428
-     - 0.394 / 0.399
+     - 0.470 / 0.473
      - 0.394 / 0.399
      - 0.362 / 0.367
    * - wake, code 128, us (high / low)
-     - 0.79 / 6.46
-     - 0.25 / 10.88
-     - 0.25 / 10.88
+     - 0.79 / 6.45
+     - 1.19 / 10.06
+     - 0.25 / 10.87
      - 1.12 / 5.12
    * - wake, code 255, us (high / low)
      - 1.08 / 6.46
-     - 0.30 / 10.88
+     - 10.71 / 11.17
      - 0.30 / 10.88
      - 1.35 / 5.12
    * - holds close after release, us (high / low)
-     - 6.45 / 6.46
-     - 10.87 / 10.87
+     - 6.45 / 6.45
+     - 9.36 / 9.36
      - 10.87 / 10.87
      - 5.11 / 5.11
    * - held VBN before the close, from its level before entry, uV (high / low)
      - -10 / 35
-     - -8 / 22
+     - -1 / 27
      - -8 / 22
      - -17 / 81
    * - VBN step as the holds close, uV (high / low)
-     - 21 / -29
-     - 63 / 20
-     - 63 / 20
-     - -5 / -75
+     - 22 / -29
+     - 92 / 113
+     - 62 / 19
+     - -5 / -74
    * - VBC back to 1 mV, us (high / low)
-     - 1.56 / 4.43
-     - 1.03 / 4.83
-     - 1.03 / 4.83
+     - 1.56 / 4.44
+     - 2.12 / 3.57
+     - 1.03 / 4.82
      - 2.05 / 5.30
    * - DR back to 1 mV, us (high / low)
      - 1.04 / 3.72
-     - 0.85 / 4.02
-     - 0.85 / 4.02
-     - 1.39 / 4.27
+     - 0.99 / 2.84
+     - 0.85 / 4.03
+     - 1.40 / 4.28
    * - VDG back to 5 mV, us (high / low)
-     - 1.05 / 3.16
-     - 1.36 / 3.50
-     - 1.36 / 3.50
-     - 0.68 / 2.26
+     - 1.04 / 3.16
+     - 1.75 / 4.34
+     - 1.37 / 3.51
+     - 0.67 / 2.26
    * - cold start, PD low, settled after the ramp, us (high / low)
-     - 55.0 / 53.4
-     - 60.4 / 59.2
-     - 60.4 / 59.2
-     - 51.7 / 51.2
+     - 55.0 / 53.5
+     - 59.5 / 57.4
+     - 60.7 / 59.5
+     - 51.7 / 51.3
    * - cold start, PD high until 20 us after the ramp, us (high / low)
      - 77.6 / 76.6
-     - 81.9 / 81.4
-     - 81.9 / 81.4
+     - 81.9 / 80.3
+     - 82.2 / 81.7
      - 73.6 / 73.8
    * - cold start, peak sunk current, PD low, uA (high / low)
      - 30.4 / 16.0
-     - 27.2 / 14.5
+     - 33.8 / 19.6
      - 27.2 / 14.5
      - 23.7 / 12.5
    * - cold start, peak sunk current, PD high, uA (high / low)
      - 92.7 / 92.7
-     - 109.5 / 109.5
+     - 109.6 / 109.6
      - 109.5 / 109.5
      - 87.1 / 87.1
    * - wake after a RANGE update (high to low), us
-     - 24.1
+     - 23.9
+     - 25.4
      - 30.8
-     - 30.8
-     - 24.9
+     - 25.0
 
 
 Output noise
@@ -885,7 +891,8 @@ The DAC's current noise adds to the photodiode's at the TIA's input. The noise b
 .noise at the DC point of a code (the DAC is static between updates), with OUT held at 0.6 V by the
 TIA load's 2 kOhm with its own noise turned off, and reads the current noise into it. The logic's
 stand-in drives the switches, since the decoder's noise cannot reach OUT with the switch gates at
-the rails. IREF is an ideal, noiseless source: a real reference's noise adds to these figures,
+the rails. IREF comes from an ideal, noiseless source beside a clamp diode that carries under
+0.1 pA: a real reference's noise adds to these figures,
 multiplied as the mirror's diode is, by 255/8 at high range and 255/32 at low range at code 255.
 Dynamics run, densities in pA/rtHz and rms from 0.1 Hz to 10 kHz in pA:
 
@@ -912,11 +919,11 @@ Dynamics run, densities in pA/rtHz and rms from 0.1 Hz to 10 kHz in pA:
      - 20.1
      - 1840
    * - high, 0
-     - 4.2e-05
-     - 0.00058
-     - 0.16
-     - 0.0006
+     - 4.3e-05
+     - 0.00059
      - 0.17
+     - 0.00063
+     - 0.18
    * - low, 255
      - 30.3
      - 7.2
@@ -939,7 +946,7 @@ Dynamics run, densities in pA/rtHz and rms from 0.1 Hz to 10 kHz in pA:
 At code 0 the noise is below 1e-3 pA/rtHz at 1 kHz. The mirror's diode sets the noise at full
 scale, with 97 % of the noise power at 1 kHz at high range and 89 % at low range (tt). Flicker
 noise is 66 % of that power at high range, and the density at 10 Hz is 5.6 times that at 1 kHz.
-At 10 kHz the density is 25.1 pA/rtHz at high range, against 18 pA/rtHz for the diode's shot noise
+At 10 kHz the density is 25.0 pA/rtHz at high range, against 18 pA/rtHz for the diode's shot noise
 alone (0.57 pA/rtHz of its 1 uA, times 255/8).
 
 Area
@@ -958,16 +965,16 @@ Area
      - 78,380 um2
      - plots/array.png
    * - dac_mirror
-     - 81 x 163 um
-     - 13,287 um2
+     - 81 x 162 um
+     - 13,205 um2
      - plots/mirror.png
    * - dac_switches
      - 299 x 6.8 um
      - 2,036 um2
      - plots/switches.png
    * - dac_bias
-     - 118 x 17.6 um
-     - 2,076 um2
+     - 118 x 37.1 um
+     - 4,379 um2
      - plots/bias.png
    * - dac_dumpdrive
      - 31 x 6.8 um
@@ -978,9 +985,10 @@ Area
      - 3,600 um2
      - -
 
-The blocks total 99,589 um2; the top level that joins them is not drawn. The routed decoder holds
-473 um2 of cells at a density of 0.45, with 292 cells that the flow added: three clock buffers on
-LE, 30 taps and fill. Areas are signoff's area_um2 of each block's configuration.
+The blocks total 101,810 um2; the top level that joins them is not drawn. The routed decoder holds
+831 um2 of cells, 35 % of its core as the flow reports it, with 286 cells that the flow added:
+three clock buffers and a clock inverter, 30 taps and fill. Areas are signoff's area_um2 of each
+block's configuration in the sign-off run.
 
 Model
 -----
@@ -1030,15 +1038,16 @@ keeps one schematic pair a group. BT, the twentieth group, is always dumped and 
      - output conductance of group G, high and low range
 
 The model bench sweeps the model and the whole DAC on transistors over 256 codes of both ranges
-into the same load, and the largest INL difference is 0.00032 LSB (model agreement row). That row
+into the same load, and the largest INL difference is 0.00043 LSB (model agreement row). That row
 is a superposition check, because the model's currents come from the same netlist, corner and
 sample, so a slip that moves the transistors moves the model with them. The bench therefore also
 prints the model's full-scale output resistance at each range (fs_rout_mohm_high and _low), and a
 row of the design's own holds the high range's to the compliance limit as the model sees it,
 0.85 V over 0.5 LSB of 125 nA, that is at least 13.6 MOhm; the row reads the same figure from the
-model_blocks bench, which runs the model's block run alone. The sign-off run gives 40.2 to
-49.1 MOhm, and the planted bias slip (280 copies in its PMOS mirror) brings it to 0.58 to
-5.56 MOhm.
+model_blocks bench, which runs the model's block run alone. The sign-off run gives 39.7 to
+49.5 MOhm, and the planted bias slip (280 copies in its PMOS mirror) brings it to 5.28 MOhm at ff
+and leaves 46.2 to 61.9 MOhm at the other corners, where the drain switches of power-down limit
+the overdriven branch.
 
 The sfdr bench drives the model with a coherent record, 41 cycles of a full-scale sine in 4096
 updates at 100 kS/s (1000.98 Hz), reads the output once an update at the end of its period, and
@@ -1084,6 +1093,11 @@ build/signoff/moolat and build/layout.
 .. figure:: plots/sfdr.png
 
    Output spectrum of mismatch sample 1, both ranges, on the model (sfdr bench).
+
+.. figure:: plots/wake.png
+
+   Power-down at code 255, tt, both ranges: the sunk current and VBN as PD rises, and the error
+   and VBN after PD falls from 1 ms down (wake bench).
 
 .. figure:: plots/array.png
 

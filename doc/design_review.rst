@@ -10,34 +10,35 @@ their run time.
 
 Runs named here:
 
-- *The sign-off run*: ``make signoff`` inside the CI run, 2026-12-23 from 06:32 to 06:50 UTC:
-  ``signoff run`` of every configuration in signoff/ (the five drawn blocks, then moolat), each
-  SIGNOFF PASS. Every block, the routed decoder too, is extracted in every transistor bench.
+- *The sign-off run*: ``make signoff`` inside the CI run, 2026-12-23 from 17:02 to 17:25 UTC:
+  ``signoff run`` of every configuration in signoff/ (the five drawn blocks, then moolat) on commit
+  b25295e. moolat, dac_array, dac_dumpdrive, dac_mirror and dac_switches ended SIGNOFF PASS;
+  dac_bias ended SIGNOFF OPEN on its planted fault, a listed miss. Every block, the routed decoder
+  too, is extracted in every transistor bench.
+- *The power-down run*: the same on commit 2992311, 2026-12-23 from 10:57 to 11:34 UTC, with the
+  same verdicts, before the benches' reference and solver were changed (Runs and run time).
+- *The sign-off run of fadf588*: the same, 2026-12-23 from 06:32 to 06:50 UTC, before power-down,
+  each configuration SIGNOFF PASS.
 - *The drawn core's first sign-off run*: ``make signoff`` of 2026-12-22 from 17:03 to 17:26 UTC,
   each configuration SIGNOFF PASS, on the files of commit e3d4b3e, with the decoder from its gate
   netlist.
-- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 04:59 to 05:13 UTC on the files of commit
-  f1c9d62: range, supply and power-up at the four corners, noise at tt and ss. Its figures equal
-  those of the run of 01:03 UTC on commit deb5775, whose range and supply points started from
-  nodesets, to the digits given here.
+- *The dynamics run*: ``make dynamics`` of 2026-12-23 from 18:00 to 18:20 UTC on the files of commit
+  3cdfaeb (b25295e's circuits and benches with a tidier decoder testbench): range, supply, power-up, wake and wake_range at the four corners, noise at tt and ss.
+  Before power-down, the run of f1c9d62 (04:59 to 05:13 UTC) gave the figures quoted as such.
 - *The release's sign-off run*: ``make signoff`` of 2026-12-22, started 02:10 UTC, on commit
   e4c82ac, with only the array drawn, the switches, mirror and bias from their schematics.
 - *The tenth run*: ``signoff sim`` of inl and step at tt with ``MOOLAT_TOL_SCALE=10`` (every
   tolerance a tenth), 2026-12-21 23:48 UTC, extracted array.
 - *The schematic run*: ``signoff sim signoff/moolat.toml inl --corner tt --schematic`` of 2026-12-21
   23:48 UTC.
-- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit fadf588,
-  2026-12-23 from 06:30 UTC: exit 0 after 1172 s on 8 cores.
-- *The runs of f1c9d62, c2c6507 and 97c4728*: the same, from 04:34, 05:13 and 05:46 UTC: exit 0
-  after 1370 s, 1464 s and 1882 s, the last in a slower hour of this machine, all three with the
-  bias fault still on the model bench.
-- *The previous CI run*: the same on commit deb5775, 2026-12-23 from 00:24 UTC: exit 0 after 1774 s,
-  with every whole-DAC point started from nodesets and the sweeps under no compatibility mode.
-- *The crossing run*: ``make crossings`` of 2026-12-22 from 18:07 to 18:26 UTC, on the circuits and
-  benches of commit e3d4b3e: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step,
-  fullscale) and of each drawn block's crossing configuration (its own bench) at eleven corners that
-  the sign-off run leaves out. The analog core was extracted and the decoder ran from its gate
-  netlist.
+- *The CI run*: ``bash .ci/run`` with CI=true and an empty HOME on a fresh clone of commit b25295e,
+  2026-12-23 from 17:02 UTC: exit 0 after 1367 s on 8 cores. The run of 2992311 took 2209 s, and
+  CI on landing stopped inl at ss after 30 minutes (Runs and run time); fadf588's took 1172 s.
+- *The crossing run*: ``make crossings`` of 2026-12-23 from 18:22 to 18:40 UTC, on the files of
+  commit 3cdfaeb: ``signoff sim`` of crossings/moolat.toml (ratio, compliance, step, fullscale) and
+  of each drawn block's crossing configuration (its own bench) at eleven corners that the sign-off
+  run leaves out, with every block, the routed decoder too, extracted. Every row held at every
+  crossing.
 
 First round
 -----------
@@ -134,8 +135,8 @@ First round
    * - R12
      - Run time with a fresh operating point at every code.
      - One .dc sweep a range, each point from the last; inl and inl_mc print newton_per_code.
-     - Sign-off run: newton_per_code 20.6-39.2 (inl) and 17.9-32.2 in all 50 inl_mc samples,
-       within the budget of 80. The release's 76.7-100.7 and the 437.5 of its mismatch sample 44
+     - Sign-off run: newton_per_code 37.6-74.7 (inl) and 25.2-53.0 in all 50 inl_mc samples,
+       within the budget of 80 (150.1 at ss in the power-down run, Runs and run time). The release's 76.7-100.7 and the 437.5 of its mismatch sample 44
        had one cause: under the HSPICE compatibility of signoff's start-up file ngspice solves
        every point of a .dc sweep as a new operating point from a cold start. The sweeps now read
        that file with Spectre compatibility in its place (bench::sweep_init, tests/units.test),
@@ -204,8 +205,8 @@ Third round
 
 The third round reviewed the release and the plan for the drawn core. R18, R23, R24 and R26 are
 answered by the drawn core and its runs, and R17, R20, R21, R25 and R27 by the routed decoder, the
-model's row and ``make dynamics``. R19 is answered in part and R22 not yet, and both stand in
-signoff/pending under their ids.
+model's row and ``make dynamics``. R19 is answered in part and stands in signoff/pending under its
+id; R22 is answered by the power-down mode (fourth round).
 
 .. list-table::
    :header-rows: 1
@@ -223,8 +224,8 @@ signoff/pending under their ids.
        (crossings/dynamics.toml):
        one transient with RANGE high to low and back by LE at code 255, each direction judged to
        0.5 LSB of the range it goes to, against a row of the project's own, range_settle <= 40 us.
-     - Dynamics run: range_settle 24.7 to 29.5 us at the four corners (limit 40, met), high to low
-       17.4 to 21.1 us. VBN moves by 52 to 65 mV. The release gave 17.6-29.5 us.
+     - Dynamics run: range_settle 25.0 to 29.9 us at the four corners (limit 40, met), high to low
+       17.6 to 21.4 us. VBN moves by 52 to 65 mV. The release gave 17.6-29.5 us.
    * - R18
      - The carry is not the slowest step: 0 to 255 at high range settled in 2.63-6.10 us on the
        release, against 2 us.
@@ -233,8 +234,8 @@ signoff/pending under their ids.
        0 to 255 and 255 to 0, one transient a range at every corner on the extracted core, the
        carry row's band and load (benches/fullscale.tcl). The windows run past the limits and the
        bench fails if a step has not settled inside its window.
-     - Sign-off run: settle_fs_high 0.090-0.105 us, settle_fs_low 0.156-0.225 us (255 to 0 within
-       0.032 and 0.085 us). error_at_limit_lsb -0.061 to +0.012 LSB at the limit's time (a bench a
+     - Sign-off run: settle_fs_high 0.092-0.108 us, settle_fs_low 0.155-0.224 us (255 to 0 within
+       0.032 and 0.085 us). error_at_limit_lsb -0.068 to +0.013 LSB at the limit's time (a bench a
        range since f1c9d62, fullscale_high and fullscale_low).
    * - R19
      - The SFDR figure is static: the model samples the end of each update and carries no
@@ -252,20 +253,23 @@ signoff/pending under their ids.
        0.5 LSB of 125 nA (fs_rout_high >= 13.6 MOhm). The row reads model_blocks, which runs the
        same block run alone (bench::model_full_scale), so that its fault does not rerun the model
        bench's sweeps. The fault bias_mirror_ten_times names that row too (signoff/moolat.toml).
-     - Sign-off run: fs_rout_mohm_high 40.2-49.1 MOhm, fs_rout_mohm_low 86-114 MOhm. Under the
-       fault, fs_rout_mohm_high 0.58-5.56 MOhm at the four corners: caught.
+     - Sign-off run: fs_rout_mohm_high 39.7-49.5 MOhm, fs_rout_mohm_low 86-114 MOhm. Under the
+       fault, fs_rout_mohm_high 5.28 MOhm at ff: caught there, and 46.2-61.9 MOhm at the other
+       corners, where the drain switches of power-down limit the overdriven branch (0.58-5.56 MOhm
+       at all four before power-down).
    * - R21
      - Supply steps are not run.
      - medium
      - benches/supply.tcl in ``make dynamics``: VDD and DUMP from 1.8 to 1.6 V and back, each edge
        in 1 us, code 255, both ranges, at each corner's process and temperature.
-     - Dynamics run: supply_step_lsb_high and _low 1.84 to 3.37 LSB, during the 1 us edges. The
-       output is back within 0.5 LSB 0.89 to 1.18 us after the return edge, and at 1.6 V it differs
-       by at most 0.17 LSB from its value at 1.8 V.
+     - Dynamics run: supply_step_lsb_high and _low 2.17 to 4.25 LSB, during the 1 us edges (1.84 to
+       3.37 before power-down). The output is back within 0.5 LSB 1.06 to 1.88 us after the return
+       edge, and at 1.6 V it differs by at most 0.10 LSB from its value at 1.8 V.
    * - R22
      - The plan has no power-down, and a wrist-worn front end sleeps between LED phases.
      - high
-     - None yet: the power-down mode with its wake comes next (signoff/pending, R22).
+     - The power-down mode, built after the fourth round's review of its plan (R29-R33): pin PD,
+       rows pd_iq, pd_out and wake.
      - Terms of its budget measured so far: VDG starts in 8.7-9.8 us at low range (V8), and a
        power-up settles 39.7 to 44.1 us after its ramp (R27).
    * - R23
@@ -286,8 +290,8 @@ signoff/pending under their ids.
      - The mirror and bias faults patch the drawing script and the netlist alike and are built by
        ``make build/layout/NAME.gds``, in the block's own configuration, aimed at its own row.
      - Sign-off run: mirror slip caught by mirror_ratio (4.571 at every corner), bias slip by
-       bias_compliance (5.8-7.1 LSB) and by fs_rout_high (0.58-5.56 MOhm), array slip by lvs,
-       decoder slip by the decoder bench.
+       fs_rout_high (5.28 MOhm at ff) but no longer by bias_compliance (0.147-0.360 LSB; a listed
+       miss in signoff/pending), array slip by lvs, decoder slip by the decoder bench.
    * - R25
      - The decoder runs from its gate netlist, so signoff's table reads "met on the schematic".
      - medium
@@ -300,31 +304,31 @@ signoff/pending under their ids.
        f1c9d62: each cost a walk of every node at every Newton load, and at gmin 1e-12 S every
        point converges without them (notes/failures.md, run time).
      - Sign-off run: signoff's table reads "met" on every row. decoder_delta_lsb, now between
-       operating points of the stand-in and the extracted decoder at the same gmin, 2.3e-7 to 1.1e-6
+       operating points of the stand-in and the extracted decoder at the same gmin, 2.0e-8 to 4.2e-8
        LSB. The extracted decoder's junctions needed gmin 1e-12 S in its decks (notes/failures.md). That gmin, in compliance's decks too, adds
        its conductance to the output: fs_shift_lsb 0.104-0.121 and fs_shift_low_lsb 0.189-0.223 LSB
        against 0.099-0.116 and 0.168-0.202 in the drawn core's first sign-off run. The routed
        decoder couples LE's fall and D's move into OUT for under 1 ns (feedthrough_na of
-       fullscale_high and fullscale_low, 11.7-30.8 nA), so the full-scale rise is judged until LE
+       fullscale_high and fullscale_low, 17.4-33.5 nA), so the full-scale rise is judged until LE
        falls for the next update.
    * - R26
      - The run-time budget does not close.
      - medium
      - A table of CPU-minutes by bench and corner (below, doc/cpu_minutes.tcl); CI's wall time on a
        fresh clone.
-     - Sign-off run: moolat 124.4 CPU-minutes against the release's 178, with the routed decoder
-       extracted (102.5 in the run of f1c9d62, on a faster hour of the machine); the full-scale
-       benches 31.5 (24.1), over the 15 that new runs may add (signoff/pending, runtime_fullscale).
-       CI run: 1172 s on 8 cores, within 30 minutes.
+     - Sign-off run: moolat 122.2 CPU-minutes against the release's 178, with the routed decoder
+       extracted and the pd and wake benches (235.9 in the power-down run); the full-scale benches
+       22.4, over the 15 that new runs may add (signoff/pending, runtime_fullscale). CI run: 1367 s
+       on 8 cores, within 30 minutes.
    * - R27
      - Power-up is not run: its peak sunk current (28-33 uA on the release) and settling.
      - medium
      - benches/powerup.tcl in ``make dynamics``: VDD and DUMP ramped from 0 in 10 us at code 128,
        both ranges, from every node at 0 V, the reference behind a compliance that follows its own
        supply.
-     - Dynamics run: settled 39.7 to 44.1 us after the ramp, both ranges. Peak sunk current 26.1 to
-       37.6 uA at high range against 15.7 uA settled (low range 15.6 to 20.4 against 3.9). VBC waits
-       near 0.07 V until IREF has charged VBN.
+     - Dynamics run: settled 51.3 to 60.7 us after the ramp, both ranges (39.7 to 44.1 before
+       power-down). Peak sunk current 23.7 to 33.8 uA at high range against 15.7 uA settled (low
+       range 12.5 to 19.6 against 3.9). VBC waits low until IREF has charged VBN.
 
 Fourth round
 ------------
@@ -348,37 +352,42 @@ dynamics run.
      - step prints charge_beyond_fc_high and _low and peak_beyond_ua_high and _low for 127 to 128;
        fullscale_high and fullscale_low print charge_beyond_fc and peak_beyond_ua, the larger of
        their two steps (bench::beyond, four tcltest cases).
-     - Sign-off run of 2992311 at tt: 127 to 128 6.9 fC high and 37.2 fC low; full scale 41.6 fC high and 74.8 fC low, peaks 24.5-24.9 uA. The datasheet states them; no row.
+     - Sign-off run at tt: 127 to 128 6.9 fC high and 37.2 fC low; full scale 41.6 fC high and 74.8 fC low, peaks 24.5-24.9 uA. The datasheet states them; no row.
    * - R29
      - The held VBN keeps dac_bias running in power-down.
      - Every branch of the bias opens in series (drain switches on XP1, XP2 and XP3, XR1's source,
        VDG's stack). The pd bench prints I(VDD) and I(DUMP) apart at every corner; row pd_iq at tt,
        and the planted fault restart_while_down, named by pd_iq.
-     - Sign-off run of 2992311: pd_iq 3.6 nA at tt (I(VDD) 2.3, I(DUMP) 1.2 nA), 0.12 uA at ff, 70 C (not a row); the fault gives 122 uA and is caught.
+     - Sign-off run: pd_iq 3.6 nA at tt (I(VDD) 2.3, I(DUMP) 1.2 nA), 0.12 uA at ff, 70 C (not a row); the fault gives 124 uA and is caught.
    * - R30
      - IREF and the diode's own current do not switch together, and an ideal reference into a pin
        that opens runs away.
      - Two holds that both carry IREF awake (XH1, XH2); the mirror's ring as the dummy diode, with
        its drains on VDD from release until the holds close; every bench's reference has a
        compliance and 1 pF (bench::reference). The wake bench prints VBN's step as the holds close.
-     - Sign-off run of 2992311, tt: VBN steps by 21 uV (high) and -29 uV (low) as the holds close; IREF moves by 1.5 mV (high) and 3.7 mV (low) between awake and down.
+     - Sign-off run, tt: VBN steps by 21 uV (high) and -29 uV (low) as the holds close; IREF moves by 1.5 mV (high) and 3.7 mV (low) between awake and down.
    * - R31
      - The wake budget leaves out the bias's restart.
      - DR and VDG hold on their own capacitance; VBC is restored by a fixed charge. The wake bench
        prints the restart times of VBC, DR and VDG.
-     - Sign-off run of 2992311, tt: VBC back to 1 mV in 1.56 us (high) and about 4.5 us (low), DR and VDG in 1.04 us (high); the holds close 6.45 us after release.
+     - Sign-off run, tt: VBC back to 1 mV in 1.56 us (high) and about 4.5 us (low), DR and VDG in 1.04 us (high); the holds close 6.45 us after release.
    * - R32
      - The wake charge counts M1's overlap only.
      - VBN isolated across both edges of the N nodes, the diode's with the array's; the wake bench
        prints the held VBN's error just before the holds close; wake row at tt, every corner in the
        dynamics run.
-     - Sign-off run of 2992311, tt: the held VBN is -10 uV (high) and +35 uV (low) from its level before entry just before the close, after -42 mV at entry; wake 1.08 us high and 6.46 us low against 20 us.
+     - Sign-off run, tt: the held VBN is -10 uV (high) and +35 uV (low) from its level before entry
+       just before the close, after -42 mV at entry; wake 1.08 us high and 6.46 us low against
+       20 us. Dynamics run: wake 5.1 to 11.2 us at the four corners, the held VBN within -17 to
+       +81 uV.
    * - R33
      - VBN can be held at the wrong level.
      - The latches open while LE and not PD; D7..D0 and RANGE timed against PD's rise
        (constraints/dac_decoder.sdc); the decoder bench's PD cases; the wake_range bench enters
        power-down 0.5 us after a RANGE update.
-     - Decoder bench 0 disagreeing vectors; PD setup and hold slack 4.52 ns and 0.43 ns (flow bench). The wake_range run is in the dynamics run.
+     - Decoder bench 0 disagreeing vectors; PD setup and hold slack 4.52 ns and 0.43 ns (flow
+       bench). Dynamics run: the wake after a RANGE update takes 23.9 to 30.8 us at the four
+       corners, that of a range change, and the datasheet states it.
 
 The dump-gate level
 -------------------
@@ -418,14 +427,14 @@ are not kept; the figures below are those runs' printouts as the review reported
      - The bias draws more than its IQ share of 4 uA.
      - low
      - None: the VDG replica costs 0.8 uA; iq stays at half its limit.
-     - dac_bias bench: 4.81-4.84 uA; iq 7.94 uA at tt (limit 15). signoff/pending,
+     - dac_bias bench: 4.78-4.88 uA; iq 7.92 uA at tt (limit 15). signoff/pending,
        iq_budget_bias.
    * - V5
      - A pair's two switches stand off for 0.66-1.43 ns at a transition against the budget of
        0.2 ns, the driver row's delay.
      - low
      - None yet: the S dip it makes is small and both settling rows are met.
-     - Sign-off run: s_dip_mv_high and _low 8.4-12.8 mV. signoff/pending, both_off_time.
+     - Sign-off run: s_dip_mv_high and _low 8.4-12.6 mV. signoff/pending, both_off_time.
    * - V6
      - BT's dump gate is at VDD, not VDG, which the netlist's comment did not say.
      - low
@@ -440,14 +449,15 @@ are not kept; the figures below are those runs' printouts as the review reported
    * - V8
      - VDG starts up in 8.7-9.8 us at low range, a term of a wake from power-down.
      - low
-     - None here: there is no power-down yet; it enters the wake budget (R22).
-     - signoff/pending, R22.
+     - VDG holds on its own capacitance while down, its stack opened in series (R31).
+     - Sign-off run, tt: VDG back to 5 mV 1.04 us (high) and 3.16 us (low) after release; dynamics
+       run 0.67 to 4.34 us at the four corners.
    * - V9
      - The switch bench held the dump gates at VDD and left out the wire loads of OUT and VDG.
      - medium
      - The switch bench drives the dump gates from the driver row's stand-in at VDG; moolat.spice
        carries 30 fF on OUT and 20 fF on VDG.
-     - Sign-off run, switches bench: switches_inl at most 2.9e-6 LSB.
+     - Sign-off run, switches bench: switches_inl at most 3.0e-6 LSB.
    * - V10
      - The documents quoted VBN's coupling from the release.
      - low
@@ -458,108 +468,18 @@ Crossings
 ---------
 
 The crossing run takes the ratio, compliance, step and fullscale benches and each drawn block's own
-bench to eleven corners that the sign-off run leaves out, with the core extracted. compliance holds
-the supply at 1.6 V, as its row says, and runs both ranges. Every row holds at every crossing.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 13 21 14 14 14 10 10
-
-   * - corner
-     - process, supply, temperature
-     - compliance, LSB (high / low)
-     - 127 to 128, us (high / low)
-     - full scale, us (high / low)
-     - fs_ratio
-     - array_inl, LSB
-   * - ff_1v6_hot
-     - ff, 1.6 V, 70 C, low R and C
-     - 0.116 / 0.196
-     - 0.042 / 0.218
-     - 0.080 / 0.231
-     - 4.0016
-     - 0.087
-   * - ff_1v6_cold
-     - ff, 1.6 V, 0 C, low R and C
-     - 0.126 / 0.237
-     - 0.025 / 0.149
-     - 0.097 / 0.192
-     - 4.0032
-     - 0.109
-   * - ss_1v98_cold
-     - ss, 1.98 V, 0 C, high R and C
-     - 0.104 / 0.199
-     - 0.051 / 0.107
-     - 0.105 / 0.060
-     - 4.0034
-     - 0.109
-   * - sf_1v6_cold
-     - sf, 1.6 V, 0 C
-     - 0.131 / 0.246
-     - 0.009 / 0.162
-     - 0.093 / 0.207
-     - 4.0032
-     - 0.109
-   * - sf_1v6_hot
-     - sf, 1.6 V, 70 C
-     - 0.120 / 0.203
-     - 0.047 / 0.231
-     - 0.073 / 0.236
-     - 4.0016
-     - 0.087
-   * - fs_1v6_cold
-     - fs, 1.6 V, 0 C
-     - 0.099 / 0.189
-     - 0.051 / 0.108
-     - 0.106 / 0.112
-     - 4.0034
-     - 0.109
-   * - fs_1v6_hot
-     - fs, 1.6 V, 70 C
-     - 0.095 / 0.161
-     - 0.010 / 0.182
-     - 0.098 / 0.217
-     - 4.0017
-     - 0.087
-   * - tt_cold
-     - tt, 1.8 V, 0 C
-     - 0.115 / 0.218
-     - 0.043 / 0.128
-     - 0.103 / 0.159
-     - 4.0033
-     - 0.109
-   * - tt_hot
-     - tt, 1.8 V, 70 C
-     - 0.108 / 0.182
-     - 0.031 / 0.198
-     - 0.091 / 0.218
-     - 4.0017
-     - 0.087
-   * - ss_low_rc
-     - ss, 1.6 V, 0 C, low R and C
-     - 0.104 / 0.199
-     - 0.047 / 0.123
-     - 0.104 / 0.156
-     - 4.0033
-     - 0.109
-   * - ff_high_rc
-     - ff, 1.98 V, 70 C, high R and C
-     - 0.116 / 0.196
-     - 0.033 / 0.202
-     - 0.090 / 0.214
-     - 4.0016
-     - 0.087
-
-Limits: compliance 0.5 LSB (high range), settling 2 and 6 us for both the carry and the full-scale
-rows, ratio 3.94 to 4.06, array_inl 0.8 LSB. The blocks' own rows held at every crossing:
-switches_inl at most 3.0e-6 LSB, mirror_ratio 3.9992 to 3.9994, bias_compliance 0.153 to 0.187 LSB
-(VDG 1.08 V at sf_1v6_hot to 1.42 V at fs_1v6_cold, 4.80-4.85 uA), dumpdrive_levels at most
+bench to eleven corners that the sign-off run leaves out, with the core extracted; the datasheet
+(Crossings) gives its table. Every row held at every crossing: compliance 0.100-0.137 LSB,
+settle_high 0.015-0.054 us, settle_low 0.106-0.231 us, settle_fs_high 0.076-0.108 us,
+settle_fs_low 0.061-0.244 us, range_ratio 4.0014-4.0032, array_inl at most 0.109 LSB,
+switches_inl at most 3.1e-6 LSB, mirror_ratio 3.9992 to 3.9994, bias_compliance 0.153 to 0.187 LSB
+(VDG 1.08 V at sf_1v6_hot to 1.44 V at fs_1v6_cold, 4.78-4.88 uA), dumpdrive_levels at most
 1.3e-5 mV (rise 0.55-0.99 ns, fall 0.20-0.44 ns). At the cold corners the low range's M1 misses
 vdsat + 100 mV by up to 14.4 mV (m1_margin_mv_low, ff_1v6_cold), as at ss; its full scale still
-moves at most 0.246 LSB over 0.35-1.2 V (sf_1v6_cold). vdg_sag_mv_high and _low 82-104 mV,
-s_dip_mv_high and _low 8.4-14.2 mV, glitch_fc_high and _low -29 to +63 fC, and the full-scale steps'
-vbn_kick_uv_high and _low at most 213 uV (sf_1v6_hot). No block stopped working, so no case is
-listed.
+moves at most 0.269 LSB over 0.35-1.2 V (sf_1v6_cold). vdg_sag_mv_high and _low 74-104 mV,
+s_dip_mv_high and _low 7.7-13.9 mV, glitch_fc_high and _low -33 to +62 fC, and the full-scale
+steps' vbn_kick_uv_high and _low at most 205 uV (sf_1v6_hot). No block stopped working, so no case
+is listed.
 
 The model
 ---------
@@ -568,11 +488,13 @@ The model bench runs, at each corner, a block run (the extracted array, mirror a
 group through its own schematic dac_switch pair into its own source at 0.6 V and at 0.7 V, since
 the drawn switch row has one OUT; BT dumped, as in the DAC; gradient applied), the model with the
 currents and conductances of that block run, and the whole DAC on transistors, 256 codes of both
-ranges into the TIA load. Sign-off run: inl_error_lsb 0.00019 to 0.00032 LSB (limit 0.15); the
-model's own INL 0.081 to 0.108 LSB against the transistors' 0.081 to 0.108 LSB; fs_rout_mohm 40.2
-to 49.1 MOhm at high range. The sfdr bench runs the block run of each of 50 mismatch samples at tt
-and the model on a full-scale sine of 41 cycles in 4096 updates at 100 kS/s: SFDR 60.7 to 67.5 dBc
-over both ranges, 50 of 50 samples at 50 dBc or more. tests/spectrum.test checks the measurement:
+ranges into the TIA load. Sign-off run: inl_error_lsb 0.00025 to 0.00043 LSB (limit 0.15); the
+model's own INL 0.081 to 0.108 LSB against the transistors' 0.081 to 0.108 LSB; fs_rout_mohm 39.7
+to 49.5 MOhm at high range. The sfdr bench runs the block run of each of 50 mismatch samples at tt
+and the model on a full-scale sine of 41 cycles in 4096 updates at 100 kS/s: SFDR 61.9 to 67.5 dBc
+over both ranges in the 48 samples that ran, all at 50 dBc or more; in two, the block run's
+operating point fell back to a transient one, so the stretch row is not measured
+(signoff/pending, sfdr_stretch). tests/spectrum.test checks the measurement:
 a spur at -60 dBc read within 0.5 dB, two spurs in either order, an ideal 8-bit sine inside the
 bounds of its quantisation, and a record of the wrong length, a cycle count out of range or a NaN
 rejected.
@@ -582,7 +504,8 @@ Planted faults
 
 Each is a patch under tests/faults that signoff applies to a copy; its first lines say that it is a
 deliberate test bug. A patch of a drawn block changes its drawing script and its netlist alike, so
-lvs still matches, and is built by ``make build/layout/NAME.gds``. Sign-off run: all five caught.
+lvs still matches, and is built by ``make build/layout/NAME.gds``. Sign-off run: five of six
+caught; bias_mirror_ten_times no longer fails bias_compliance and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -597,16 +520,21 @@ lvs still matches, and is built by ``make build/layout/NAME.gds``. Sign-off run:
    * - bias_mirror_ten_times
      - 280 copies in dac_bias's PMOS mirror where it has 28, so the VBC diode carries ten times its
        current
-     - bias_compliance (dac_bias): 5.8-7.1 LSB, limit 0.5
+     - not caught by bias_compliance (dac_bias): 0.147-0.360 LSB, limit 0.5 (5.8-7.1 before
+       power-down); a listed miss
    * - bias_mirror_ten_times, as bias_mirror_fs_rout
      - the same patch, named by the model's row in signoff/moolat.toml
-     - fs_rout_high (moolat, model_blocks bench): 0.58-5.56 MOhm, limit 13.6
+     - fs_rout_high (moolat, model_blocks bench): 5.28 MOhm at ff, limit 13.6
    * - drain_on_neighbour_track
      - one unit's drain drawn onto its neighbour's group track
      - lvs (dac_array)
    * - thermometer_one_late
      - the thermometer's step k turns on at msb > k
-     - decoder bench (moolat): 494,403 disagreeing vectors
+     - decoder bench (moolat): 499,203 disagreeing vectors
+   * - restart_while_down
+     - RESTART made from PD_N in place of BIAS_OFF, so it is high while down and VDD reaches the
+       dummy diode's drains through XV3
+     - pd_iq (moolat, pd bench): 124 uA at tt, limit 20 nA
 
 Budgets revised
 ---------------
@@ -614,15 +542,15 @@ Budgets revised
 The architecture's budgets were revised from what the first cut measured; the sign-off run's
 figures:
 
-- VBC time constant <= 0.3 us: vbc_tau_us_low at most 0.141 us (ss, low range).
+- VBC time constant <= 0.3 us: vbc_tau_us_low at most 0.150 us (ss, low range).
 - IQ share of the mirror 3 uA: the 24 range unit-equivalents carry 24 x 125 nA to VDD at high
-  range; iq 7.94 uA high against 1.27 uA low. The bias's share of 4 uA is missed by 0.8 uA, the
+  range; iq 7.92 uA high against 1.27 uA low. The bias's share of 4 uA is missed by 0.8 uA, the
   VDG replica (V4).
 - Both switches of a pair off for at most 0.2 ns: missed with the driver row, 0.66-1.43 ns (V5);
   s_dip_mv_high and _low, the largest dip of a switched group's S node below both its settled
-  levels, is 8.4-12.8 mV at the four corners.
+  levels, is 8.4-12.6 mV at the four corners.
 - The carry glitch, printed by step as glitch_fc_high and _low (the integral of the load current's
-  departure from its final value over the first 100 ns): -21 to +50 fC, against -137 to -380 fC in
+  departure from its final value over the first 100 ns): -26 to +50 fC, against -137 to -380 fC in
   the release, whose group nets swung between OUT and the dump side.
 
 Runs and run time
@@ -641,56 +569,55 @@ Figures that the sign-off run prints beside its rows, over the four corners:
    * - sequential placement, DNL (dnl_seq_lsb_high and _low)
      - 0.44 to 0.57 LSB
    * - decoder_delta_lsb, stand-in against the extracted decoder
-     - 2.3e-07 to 1.1e-06 LSB
+     - 2.0e-08 to 4.2e-08 LSB
    * - newton_per_code (inl)
-     - 20.6 to 39.2
+     - 37.6 to 74.7
    * - VBN over the sweep (vbn_shift_uv_high and _low)
-     - at most 0.0003 uV
+     - at most 0.00002 uV
    * - unit output resistance at OUT = 0.35 V (unit_rout_gohm_high, _low)
-     - 4.54 to 5.65 GOhm, 15.3 to 17.3 GOhm
+     - 4.56 to 5.65 GOhm, 15.3 to 17.3 GOhm
    * - M1 margin (m1_margin_mv_high, _low)
-     - 24.5 to 40.7 mV, -13.6 to 0.3 mV
+     - 24.1 to 40.2 mV, -13.7 to 0.2 mV
    * - M2 margin (m2_margin_mv_high, _low)
-     - 28.0 to 67.5 mV, 89.1 to 122.7 mV
+     - 28.5 to 67.9 mV, 89.2 to 122.8 mV
    * - switch margin at 1.2 V (s_margin_mv_high, _low)
      - 489 to 612 mV, 554 to 684 mV
    * - low range full-scale change over OUT (fs_shift_low_lsb)
      - 0.189 to 0.223 LSB
    * - 127 to 128: VBN kick (vbn_kick_uv_high and _low)
-     - 5.7 to 9.4 uV
+     - 5.2 to 9.3 uV
    * - 127 to 128: VBC kick (vbc_kick_mv_high and _low)
      - 0.14 to 0.30 mV
    * - 127 to 128: VBC recovery (vbc_tau_us_high and _low)
-     - 0.012 to 0.141 us
+     - 0.021 to 0.150 us
    * - 127 to 128: S dip (s_dip_mv_high and _low)
-     - 8.4 to 12.8 mV
+     - 8.4 to 12.6 mV
    * - 127 to 128: glitch (glitch_fc_high and _low)
-     - -21 to +50 fC
+     - -26 to +50 fC
    * - full scale: VBN kick (vbn_kick_uv of fullscale_high and fullscale_low)
-     - 50 to 163 uV
+     - 46 to 157 uV
    * - full scale: VBC kick (vbc_kick_mv)
-     - 1.5 to 4.4 mV
+     - 1.5 to 4.2 mV
    * - full scale: VDG sag (vdg_sag_mv)
      - 83 to 99 mV
    * - full scale: kick as LE falls and D moves (feedthrough_na)
-     - 11.7 to 30.8 nA
+     - 17.4 to 33.5 nA
    * - full scale: error at the limit (error_at_limit_lsb)
-     - -0.061 to +0.012 LSB
+     - -0.068 to +0.013 LSB
    * - full-scale output resistance (fs_rout_mohm_high, _low)
-     - 40.2 to 49.1 MOhm, 86 to 114 MOhm
+     - 39.7 to 49.5 MOhm, 86 to 114 MOhm
 
 gradient_units is 256 in every run. The values of each corner are in build/signoff/NAME/spec
 (table.md, values.csv and each run's command.log) after a run.
 
 CPU-minutes by bench and corner in the sign-off run, from the span of each run folder (``tclsh
-doc/cpu_minutes.tcl build/signoff/moolat``; every ngspice run holds one thread), beside the run of
-f1c9d62, the run of deb5775 before it, the drawn core's first sign-off run and the release's. The
-same decks ran about a fifth slower in the sign-off run than in f1c9d62's (inl_mc 39.4 against
-33.1): this machine's speed varies from hour to hour.
+doc/cpu_minutes.tcl build/signoff/moolat``; every ngspice run holds one thread), beside the totals
+of the power-down run (2992311; the benches left blank there were not kept), of fadf588's run
+before power-down and of the release. Compliance runs at 1.6 V at each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 7 7 7 7 8 9 12 9 16
+   :widths: 18 7 7 7 7 8 10 10 16
 
    * - bench
      - tt
@@ -698,163 +625,165 @@ same decks ran about a fifth slower in the sign-off run than in f1c9d62's (inl_m
      - ss_hot
      - ff
      - total
-     - f1c9d62
-     - deb5775
-     - first drawn
+     - 2992311
+     - fadf588
      - release
    * - fullscale_high
-     - 4.2
-     - 3.8
-     - 4.0
-     - 4.0
+     - 3.2
+     - 2.5
+     - 3.0
+     - 2.8
+     - 11.4
+     - 20.2
      - 16.0
-     - 12.0
      - 23.3 (one bench)
-     - 23.3
-     - -
    * - fullscale_low
-     - 4.1
-     - 3.8
-     - 4.1
-     - 3.5
+     - 2.7
+     - 2.7
+     - 2.9
+     - 2.8
+     - 11.0
+     - 21.2
      - 15.5
-     - 12.1
-     -
-     -
      -
    * - inl
-     - 4.9
-     - 5.5
-     - 4.4
+     - 4.5
+     - 5.1
+     - 4.2
      - 3.8
+     - 17.6
+     - 36.6
      - 18.6
-     - 17.1
-     - 29.4
-     - 20.9
      - 42
    * - inl_mc (50 samples)
      - -
-     - 39.4
+     - 30.8
      - -
      - -
+     - 30.8
+     - 66.1
      - 39.4
-     - 33.1
-     - 51.2
-     - 54.1
      - 59
    * - step
-     - 3.5
-     - 3.7
-     - 3.8
-     - 3.5
+     - 2.6
+     - 2.5
+     - 2.6
+     - 2.5
+     - 10.3
+     - 18.6
      - 14.6
-     - 11.8
-     - 13.2
-     - 11.8
      - 25
+   * - pd
+     - 2.6
+     - 2.4
+     - 2.1
+     - 2.4
+     - 9.4
+     - 17.9
+     - -
+     - -
+   * - wake
+     - 7.8
+     - -
+     - -
+     - -
+     - 7.8
+     - 11.7
+     - -
+     - -
    * - model
-     - 1.6
+     - 1.3
      - 2.0
-     - 1.2
-     - 1.6
+     - 1.5
+     - 1.0
+     - 5.8
+     - 11.7
      - 6.4
-     - 5.1
-     - 6.2
-     - 8.2
      - 19
    * - model_blocks
      - 0.1
      - 0.1
      - 0.1
      - 0.1
+     - 0.4
+     -
      - 0.3
-     - -
-     - -
-     - -
      - -
    * - sfdr (50 samples)
+     - 11.1
+     - -
+     - -
+     - -
+     - 11.1
+     - 20.5
      - 8.9
-     - -
-     - -
-     - -
-     - 8.9
-     - 7.4
-     - 7.2
-     - 10.3
      - 18
    * - compliance (1.6 V)
-     - 0.3
+     - 0.6
+     - 0.6
      - 0.5
-     - 0.3
-     - 0.2
-     - 1.3
-     - 1.1
-     - 6.9
-     - 5.3
-     - 15 with ratio, iq and flow
-   * - ratio
-     - 0.3
-     - 0.2
-     - 0.3
-     - 0.2
-     - 0.9
-     - 0.8
-     - 2.9
-     - 4.5
-     -
-   * - iq
-     - 1.1
-     - -
-     - -
-     - -
-     - 1.1
-     - 1.0
-     - 2.3
+     - 0.6
      - 2.2
      -
-   * - decoder and flow
-     - 1.5
-     - -
-     - -
-     - -
-     - 1.5
+     - 1.3
+     - 15 with ratio, iq and flow
+   * - ratio
+     - 0.4
+     - 0.4
+     - 0.5
+     - 0.4
+     - 1.6
+     -
      - 0.9
-     - 1.0
-     - 1.7
+     -
+   * - iq
+     - 1.4
+     - -
+     - -
+     - -
+     - 1.4
+     -
+     - 1.1
+     -
+   * - decoder and flow
+     - 1.2
+     - -
+     - -
+     - -
+     - 1.2
+     -
+     - 1.5
      -
    * - moolat, all
      -
      -
      -
      -
+     - 122.2
+     - 235.9
      - 124.4
-     - 102.5
-     - 143.5
-     - 142.4
      - 178
 
-The table of deb5775's run printed 15.4 for fullscale and 135.6 in all; its run folders span
-23.3 and 143.5, as above. Four changes took the rows' CPU time down by 29 % on a like hour
-(143.5 to 102.5 in f1c9d62's run) and the faults from 305-549 s to 25 s (notes/failures.md, run
-time):
+Power-down doubled the CPU time: the pd and wake benches added 29.6 CPU-minutes, and the code
+sweeps took up to 150.1 Newton iterations a code at ss against 38 before, so that inl at ss took
+16.7 minutes on this machine and CI on landing stopped it after signoff's 30 minutes. Two changes
+took the run back to about fadf588's total, with every figure of inl equal to its last digit
+(notes/failures.md):
 
-- No nodesets in the whole-DAC benches. ngspice clears each nodeset's row by walking every node at
-  every Newton load while the nodesets hold, so the 662 of a deck made a load 0.6 s against 7 ms;
-  at gmin 1e-12 S every point converges without them. inl lost its core set-up runs and most of
-  its decoder points' time.
-- The sweeps under Spectre compatibility (bench::sweep_init). With no compatibility mode ngspice
-  kept every binning model of the kit in each device, and reading the netlist took 41 s of an
-  inl_mc sample's 52; the compliance sweeps, which ran under hsa, start each point from the last.
-- The full-scale bench a range a run. signoff starts benches in the order of the rows that read
-  them, locked rows first, so the full-scale runs, whose rows are the project's, start last; as one
-  run a corner they held four workers for about six minutes while four stood idle, and as eight
-  runs they take three to four minutes side by side.
-- The fs_rout_high row on model_blocks, the model's block run alone, so that the bias fault reruns
-  that bench (5 s a corner) where it reran the model bench's sweeps, 7 minutes at ss_hot under the
-  fault.
+- The benches' reference. A B source whose current was shaped by min and max of the pin's own
+  voltage, though flat at every operating point, tripled the sweeps' iterations at ss together with
+  the holds in IREF's path; found by replacing one part at a time in the extracted sweep. It is now
+  an ideal 1 uA beside a clamp diode to half its supply (bench::reference): 17941 iterations for
+  the high-range sweep at ss against 31979, and 24283 with an ideal source alone.
+- The KLU solver in every deck (bench::options): the same sweep in 66 s against 186 s.
 
-The full-scale benches still take 31.5 CPU-minutes (24.1 in f1c9d62's run), over the 15 that the
-drawn core's new runs may add (R26, signoff/pending runtime_fullscale).
+Earlier, four changes had taken the rows' CPU time down by 29 % (143.5 to 102.5 CPU-minutes, in
+the runs of deb5775 and f1c9d62): no nodesets in the whole-DAC benches, the sweeps under Spectre
+compatibility (bench::sweep_init), the full-scale bench a range a run, and the fs_rout_high row on
+model_blocks (notes/failures.md, run time).
+
+The full-scale benches still take 22.4 CPU-minutes, over the 15 that the drawn core's new runs may
+add (R26, signoff/pending runtime_fullscale).
 
 The release is commit 2d64f81, before the core was drawn: ``signoff run --release`` on
 signoff/dac_array.toml and signoff/moolat.toml, 2026-12-22 from 02:37 to 03:02 UTC, each SIGNOFF
@@ -862,7 +791,7 @@ PASS, with only the array drawn. No release has been run on the drawn core. sign
 no row of the specification. Its rows of the project's own are budgets of the architecture and the
 findings owed to later work.
 
-The CI run took 1172 s on 8 cores, within the 30 minutes allowed: the rows took 989 s and the
-faults 25 s. Before it, f1c9d62's run took 1370 s (rows 822 s, faults 421 s), c2c6507's, on the
-same code, 1464 s (848 s and 480 s), 97c4728's 1882 s in a slower hour (1158 s and 549 s),
-deb5775's 1774 s, a second run of 6c05c9e 2370 s, and the landing of d712de6 1872 s.
+The CI run took 1367 s on 8 cores, within the 30 minutes allowed: the moolat rows took 1087 s
+and its faults 147 s. Before it, the power-down run took 2209 s, and CI on landing 3612 s, where
+it failed on inl at ss; fadf588's run took 1172 s, f1c9d62's 1370 s, deb5775's 1774 s and the
+landing of d712de6 1872 s. Hosts differ, so the wall time is recorded and not gated.

@@ -61,61 +61,60 @@ GDS is committed. The last column is each block's drawn size, or "no" where it i
 
 ## Results
 
-From the sign-off run (`make signoff` in CI on a fresh clone of commit 2992311, 2026-12-23 from
-10:57 to 11:34 UTC), in which moolat and four blocks ended SIGNOFF PASS and dac_bias SIGNOFF OPEN
-on its planted fault, a listed miss. The power-down rows are from this run; the other figures
-below are those of fadf588's run, before power-down, and are not refreshed here. Worst over the four corners
-(tt 1.8 V 27 C, ss 1.6 V 0 C, ss_hot 1.6 V 70 C, ff 1.98 V 70 C) unless a corner is named, with
-the specification's gradient applied. signoff's table reads "met" on every row.
+From the sign-off run (`make signoff` in CI on a fresh clone of commit b25295e, 2026-12-23 from
+17:02 to 17:25 UTC), in which moolat and four blocks ended SIGNOFF PASS and dac_bias SIGNOFF OPEN
+on its planted fault, a listed miss. Worst over the four corners (tt 1.8 V 27 C, ss 1.6 V 0 C,
+ss_hot 1.6 V 70 C, ff 1.98 V 70 C) unless a corner is named, with the specification's gradient
+applied. signoff's table reads "met" on every row.
 
 | row | limit | typical (tt) | worst | where |
 |---|---|---|---|---|
 | inl | <= 0.8 LSB | 0.092 high, 0.098 low | 0.108 | ss, low range |
 | dnl | <= 0.4 LSB | 0.065 high, 0.067 low | 0.074 | ss, low range |
-| mismatch_yield | >= 45 of 50 | - | 50 of 50 (INL at most 0.341 LSB) | ss, low range |
-| compliance, OUT 0.35-1.2 V | <= 0.5 LSB | 0.116 | 0.121 | ff, 1.6 V |
-| settle_high, 127 to 128 | <= 2 us | 0.028 us | 0.048 us | ss |
-| settle_low, 127 to 128 | <= 6 us | 0.156 us | 0.203 us | ff |
-| settle_fs_high, 0 to 255 and back (the project's) | <= 2 us | 0.099 us | 0.105 us | ss |
-| settle_fs_low, 0 to 255 and back (the project's) | <= 6 us | 0.192 us | 0.225 us | ss_hot |
+| mismatch_yield | >= 45 of 50 | - | 50 of 50 (INL at most 0.343 LSB) | ss, low range |
+| compliance, OUT 0.35-1.2 V | <= 0.5 LSB | 0.116 | 0.122 | ff, 1.6 V |
+| settle_high, 127 to 128 | <= 2 us | 0.033 us | 0.051 us | ss |
+| settle_low, 127 to 128 | <= 6 us | 0.156 us | 0.202 us | ff |
+| settle_fs_high, 0 to 255 and back (the project's) | <= 2 us | 0.101 us | 0.108 us | ss |
+| settle_fs_low, 0 to 255 and back (the project's) | <= 6 us | 0.190 us | 0.224 us | ss_hot |
 | range_ratio | 3.94 to 4.06 | 4.0023 | 4.0031 | ss |
-| iq | <= 15 uA | 7.94 uA high, 1.27 uA low | 7.94 uA | tt |
-| model_agreement | <= 0.15 LSB | 0.00019 | 0.00032 | ss |
-| fs_rout_high (the project's) | >= 13.6 MOhm | 43.4 MOhm | 40.2 MOhm | ss |
-| sfdr_yield (stretch) | >= 45 of 50 | 50 of 50, SFDR 60.7 to 67.5 dBc | - | tt |
+| iq | <= 15 uA | 7.92 uA high, 1.27 uA low | 7.92 uA | tt |
+| model_agreement | <= 0.15 LSB | 0.00035 | 0.00043 | ss_hot |
+| fs_rout_high (the project's) | >= 13.6 MOhm | 42.8 MOhm | 39.7 MOhm | ss |
+| sfdr_yield (stretch) | >= 45 of 50 | not measured: 48 samples ran, all pass, SFDR 61.9 to 67.5 dBc; in 2 an operating point fell back to a transient one | - | tt |
 | pd_iq, I(VDD) + I(DUMP) while down (the project's) | <= 20 nA at tt | 3.6 nA | - | tt |
-| pd_out, OUT at 0.6 V while down (the project's) | <= 1 nA | 0.146 nA | 0.157 nA | ff |
+| pd_out, OUT at 0.6 V while down (the project's) | <= 1 nA | 0.146 nA | 0.156 nA | ss_hot |
 | wake after 1 ms down (the project's) | <= 20 us at tt | 1.08 us high, 6.46 us low | - | tt |
 | decoder_bench | 0 vectors | 0 | 0 | RTL, gate and routed netlists |
-| flow_setup, flow_hold | >= 0 ns | 4.51 ns, 0.49 ns | - | slow and fast Liberty |
+| flow_setup, flow_hold | >= 0 ns | 4.52 ns, 0.26 ns | - | slow and fast Liberty |
 | flow_drc, flow_lvs | 0 | 0, 0 | - | routed decoder |
 
 | block | row | limit | worst | area |
 |---|---|---|---|---|
 | dac_array | array_inl | <= 0.8 LSB | 0.109 LSB (ss, low range) | 78,380 um2 |
-| dac_switches | switches_inl | <= 0.8 LSB | 2.9e-6 LSB | 2,036 um2 |
+| dac_switches | switches_inl | <= 0.8 LSB | 3.0e-6 LSB | 2,036 um2 |
 | dac_dumpdrive | dumpdrive_levels (the project's) | <= 1 mV | 4.9e-6 mV | 210 um2 |
-| dac_mirror | mirror_ratio | 3.94 to 4.06 | 3.9992 to 3.9994 | 13,287 um2 |
-| dac_bias | bias_compliance | <= 0.5 LSB | 0.182 LSB (ss) | 2,076 um2 |
+| dac_mirror | mirror_ratio | 3.94 to 4.06 | 3.9992 to 3.9994 | 13,205 um2 |
+| dac_bias | bias_compliance | <= 0.5 LSB | 0.182 LSB (ss) | 4,379 um2 |
 
-Outside CI, `make dynamics` (2026-12-23, 04:59 to 05:13 UTC, on commit f1c9d62) gives these at the
+Outside CI, `make dynamics` (2026-12-23, 18:00 to 18:20 UTC, on commit 3cdfaeb) gives these at the
 four corners, and the noise at tt and ss:
 
 | record | result | limit |
 |---|---|---|
-| range_settle, RANGE change at code 255 (the project's) | 24.7 to 29.5 us | <= 40 us |
-| supply step, VDD and DUMP 1.8 to 1.6 V and back in 1 us, code 255 | 1.8 to 3.4 LSB, back within 0.5 LSB 0.9 to 1.2 us after the edge | printed |
-| power-up, VDD ramped in 10 us, code 128 | settles 39.7 to 44.1 us after the ramp, peaks at 26.1 to 37.6 uA against 15.7 uA | printed |
-| wake after 1 ms down, codes 128 and 255, both ranges | 5.1 to 11.2 us (dynamics run of 2992311) | <= 20 us |
-| cold start, PD low throughout and PD high until 20 us after the ramp, code 128 | 73.8 to 81.9 us after the ramp | <= 100 us |
-| wake after power-down entered 0.5 us after a RANGE update, code 255 | 5.1 to 11.2 us (dynamics run of 2992311)R | printed |
+| range_settle, RANGE change at code 255 (the project's) | 25.0 to 29.9 us | <= 40 us |
+| supply step, VDD and DUMP 1.8 to 1.6 V and back in 1 us, code 255 | 2.2 to 4.3 LSB, back within 0.5 LSB 1.1 to 1.9 us after the edge | printed |
+| power-up, VDD ramped in 10 us, code 128 | settles 51.3 to 60.7 us after the ramp, peaks at 23.7 to 33.8 uA against 15.7 uA | printed |
+| wake after 1 ms down, codes 128 and 255, both ranges | 5.1 to 11.2 us | <= 20 us |
+| cold start, PD low throughout and PD high until 20 us after the ramp, code 128 | 73.8 to 82.2 us after the ramp, the later of the two | <= 100 us |
+| wake after power-down entered 0.5 us after a RANGE update, code 255 | 23.9 to 30.8 us, that of a range change | printed |
 | output noise, code 255, high range (tt) | 38.6 pA/rtHz at 1 kHz, 218 pA/rtHz at 10 Hz, 3.53 nA rms over 0.1 Hz to 10 kHz | printed |
 
 Six planted faults, each a patch that signoff applies to a copy, run in the sign-off run: the
-array's drain slip is caught by lvs, the mirror's by mirror_ratio, the decoder's by the decoder
-bench and the power-down fault (RESTART high while down) by pd_iq. The bias's mirror slip is caught
-by fs_rout_high but no longer by bias_compliance, since the drain switch XS2 of power-down limits
-the branch it overdrives; that miss stands in signoff/pending.
+array's drain slip is caught by lvs, the mirror's by mirror_ratio (4.571), the decoder's by the
+decoder bench and the power-down fault (RESTART high while down) by pd_iq (124 uA). The bias's
+mirror slip is caught by fs_rout_high (5.28 MOhm at ff) but no longer by bias_compliance, since the
+drain switch XS2 of power-down limits the branch it overdrives; that miss stands in signoff/pending.
 
 ## Pins
 
@@ -135,9 +134,9 @@ the branch it overdrives; that miss stands in signoff/pending.
 
 Timing of D7..D0 and RANGE against LE (the latches hold the value present as LE falls):
 setup at least 5 ns before LE falls, hold at least 1 ns after it, LE high at least 5 ns
-(constraints/dac_decoder.sdc). The routed decoder meets them with 4.51 ns of setup slack, 0.49 ns
-of hold slack and 4.47 ns of LE pulse slack over the kit's slow and fast Liberty with a 5 % derate
-(flow bench, sign-off run).
+(constraints/dac_decoder.sdc); D7..D0 and RANGE are timed against PD's rise as well. The routed
+decoder meets them with 4.52 ns of setup slack, 0.26 ns of hold slack and 4.41 ns of LE pulse slack
+over the kit's slow and fast Liberty with a 5 % derate (flow bench, sign-off run).
 
 Conditions: VDD 1.6-1.98 V, 0-70 C. Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; ss_hot 1.6 V 70 C;
 ff 1.98 V 70 C.
@@ -154,7 +153,7 @@ ngspice, Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and `signoff`:
     make test       # the tests: tcltest, the decoder bench, every sign-off run, the pending list
     make plots      # the datasheet's plots, from the last sign-off run (installs gnuplot)
     make crossings  # the crossings of the operating ranges, once, outside CI
-    make dynamics   # range change, supply step, power-up and noise, outside CI
+    make dynamics   # range change, supply step, power-up, the wake and noise, outside CI
 
 `signoff` is the project's sign-off tool, a tool the project needs (`signoff help`). `make test`
 runs `signoff run` on every configuration in signoff/: one for each drawn block (drc, lvs, pex and
@@ -163,7 +162,27 @@ off. SIGNOFF OPEN means that everything that fails is on the pending list, signo
 CI prints.
 
 CI (.ci/run) installs what it uses, runs `make test` with an empty HOME, and prints its wall time at
-the end. It took 2209 s on 8 cores for commit 2992311, over the 30 minutes allowed (signoff/pending, runtime_ci).
+the end. It took 1367 s on 8 cores for commit b25295e (the sign-off run). The moolat benches took
+122.2 CPU-minutes, counted by `tclsh doc/cpu_minutes.tcl build/signoff/moolat` from the spans of
+their run folders:
+
+| bench | tt | ss | ss_hot | ff | at 1.6 V | total |
+|---|---|---|---|---|---|---|
+| inl_mc | - | 30.8 | - | - | - | 30.8 |
+| inl | 4.5 | 5.1 | 4.2 | 3.8 | - | 17.6 |
+| fullscale_high | 3.2 | 2.5 | 3.0 | 2.8 | - | 11.4 |
+| fullscale_low | 2.7 | 2.7 | 2.9 | 2.8 | - | 11.0 |
+| sfdr | 11.1 | - | - | - | - | 11.1 |
+| step | 2.6 | 2.5 | 2.6 | 2.5 | - | 10.3 |
+| pd | 2.6 | 2.4 | 2.1 | 2.4 | - | 9.4 |
+| wake | 7.8 | - | - | - | - | 7.8 |
+| model | 1.3 | 2.0 | 1.5 | 1.0 | - | 5.8 |
+| compliance | - | - | - | - | 2.2 | 2.2 |
+| ratio | 0.4 | 0.4 | 0.5 | 0.4 | - | 1.6 |
+| iq | 1.4 | - | - | - | - | 1.4 |
+| flow | 1.1 | - | - | - | - | 1.1 |
+| model_blocks | 0.1 | 0.1 | 0.1 | 0.1 | - | 0.4 |
+| decoder | 0.1 | - | - | - | - | 0.1 |
 
 ## Layout of the repository
 
