@@ -775,7 +775,8 @@ took the run back to about fadf588's total, with every figure of inl equal to it
   the holds in IREF's path; found by replacing one part at a time in the extracted sweep. It is now
   an ideal 1 uA beside a clamp diode to half its supply (bench::reference): 17941 iterations for
   the high-range sweep at ss against 31979, and 24283 with an ideal source alone.
-- The KLU solver in every deck (bench::options): the same sweep in 66 s against 186 s.
+- The KLU solver in every deck (bench::options): the same sweep in 95 s against 186 s with the old
+  reference, and in 66 s with both changes.
 
 Earlier, four changes had taken the rows' CPU time down by 29 % (143.5 to 102.5 CPU-minutes, in
 the runs of deb5775 and f1c9d62): no nodesets in the whole-DAC benches, the sweeps under Spectre

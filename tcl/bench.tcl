@@ -19,7 +19,7 @@ proc bench::vdd {} { return [expr {double([bench::env SIGNOFF_VDD])}] }
 # the output is judged to 0.01 LSB, 4e-5 of full scale, where the default reltol would be 0.26 LSB
 # (design review R3). MOOLAT_TOL_SCALE divides every tolerance, for the rerun at a tenth.
 # gmin 1e-15 S: at the default 1e-12 S the code sweeps fell into gmin stepping (notes/failures.md).
-# KLU: the same Newton steps at about half the time of ngspice's default solver on the whole DAC.
+# KLU: ngspice's default solver took twice as long on the whole DAC's code sweep at ss.
 proc bench::options {kind} {
     set s 1.0
     if {[info exists ::env(MOOLAT_TOL_SCALE)]} { set s [expr {double($::env(MOOLAT_TOL_SCALE))}] }

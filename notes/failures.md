@@ -329,7 +329,7 @@ Each: what failed, its cause, its fix. Newest last.
   shaped by min and max of the pin's own voltage, and the holds in IREF's path; with the reference
   an ideal source the high-range sweep took 24283 iterations against 31979, with the holds as
   resistors as well 14687. Fix: the reference is an ideal source with a clamp diode to half its
-  supply (17941 iterations), and every deck uses the KLU solver, which took the same sweep from
-  186 s to 66 s. The holds stay MOSFETs.
+  supply (17941 iterations), and every deck uses the KLU solver: with KLU alone the sweep took 95 s
+  against 186 s, and with the new reference as well 66 s. The holds stay MOSFETs.
 - **PD's release edge was two pwl points at one time**: `format %g` wrote 1.002001 ms as 1.002 ms.
   Fix: bench::pd_wave writes twelve digits, with a tcltest case on the release edge.
