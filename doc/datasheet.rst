@@ -23,9 +23,9 @@ then sit near OUT, and a full-scale step moves them by at most 0.13 V, so little
 VBN.
 
 PD powers the DAC down between LED phases: every unit current stops, the supply current falls to a
-few nanoamperes, code and range are kept, and the output is back within a few microseconds of PD
-falling. The mirror holds VBN on the units' gates while down, and the bias restores VBC with a
-fixed charge at release (Power-down).
+few nanoamperes, code and range are kept, and after 1 ms down the output is back within 11.2 us of
+PD falling (dynamics run, four corners). The mirror holds VBN on the units' gates while down, and
+the bias restores VBC with a fixed charge at release (Power-down).
 
 The analog core (array, switch row, driver row, mirror and bias) is drawn in Magic Tcl on the
 kit's device generators, and the decoder is placed and routed by the kit's OpenROAD flow. Every
@@ -166,7 +166,8 @@ Operating conditions
    * - temperature
      - 0 to 70 C (typical 27 C)
    * - reference IREF
-     - 1 uA sunk into the pin
+     - 1 uA sunk into the pin; the wake figures are with 1 pF on it, and more lengthens the wake
+       (Power-down)
    * - OUT
      - 0.35 to 1.2 V; characterised into the TIA's input, 0.6 V behind 2 kOhm with 2 pF to VSS
    * - corners of the table below
@@ -284,7 +285,7 @@ parameters from block runs on the same netlists. Every figure is from the sign-o
      - 0.156 nA (ss_hot)
      - extracted
    * - wake
-     - released after 1 ms down, to 0.5 LSB, codes 128 and 255, both ranges, tt (a row of the design's own; every corner in the dynamics run)
+     - released after 1 ms down, 1 pF on IREF, to 0.5 LSB, codes 128 and 255, both ranges, tt (a row of the design's own; every corner in the dynamics run)
      - <= 20 us
      - 1.08 us high, 6.46 us low
      - 6.46 us (low range)
@@ -767,9 +768,11 @@ PD and LE
 PD rising closes the latches as LE falling does, so D7..D0 and RANGE must be stable 5 ns before PD
 rises and held 1 ns after it (constraints/dac_decoder.sdc, PD as a second clock). The routed
 decoder meets this with 4.52 ns of setup slack and 0.43 ns of hold slack (flow bench,
-sign-off run). While PD is high, LE may toggle or stay high: the latches keep code and range, and
-the switch lines read every group dumped. After PD falls, the outputs show the kept code at once,
-and the next LE rising loads new data as usual.
+sign-off run). While PD is high the latches ignore LE and keep code and range, and the switch lines
+read every group dumped. If LE is low as PD falls, the outputs show the kept code at once, and the
+next LE rising loads new data as usual; if LE is high, the latches open as PD falls and take D7..D0
+and RANGE as they are then. The latches hold no defined code after power-up: load one with LE
+while PD is low before OUT is used.
 
 Two cases give a longer wake than the table below. PD within range_settle of a RANGE update holds
 VBN in the middle of its range change, and the release finishes it: the wake is that of a range
@@ -779,6 +782,10 @@ a cold start (the power-up bench's second case below).
 
 Figures
 ~~~~~~~
+
+The wake figures are for 1 ms down, with 1 pF on IREF. The held VBN drifts by leakage while down,
+so a longer power-down lengthens the wake. More capacitance on IREF enlarges VBN's step as the
+holds close and lengthens the wake.
 
 The supply and output currents while down are from the sign-off run (pd bench, every corner); the
 wake, cold starts and wake after a RANGE update are from the dynamics run.

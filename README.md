@@ -84,7 +84,7 @@ applied. signoff's table reads "met" on every row.
 | sfdr_yield (stretch) | >= 45 of 50 | not measured: 48 samples ran, all pass, SFDR 61.9 to 67.5 dBc; in 2 an operating point fell back to a transient one | - | tt |
 | pd_iq, I(VDD) + I(DUMP) while down (the project's) | <= 20 nA at tt | 3.6 nA | - | tt |
 | pd_out, OUT at 0.6 V while down (the project's) | <= 1 nA | 0.146 nA | 0.156 nA | ss_hot |
-| wake after 1 ms down (the project's) | <= 20 us at tt | 1.08 us high, 6.46 us low | - | tt |
+| wake after 1 ms down, 1 pF on IREF (the project's) | <= 20 us at tt | 1.08 us high, 6.46 us low | - | tt |
 | decoder_bench | 0 vectors | 0 | 0 | RTL, gate and routed netlists |
 | flow_setup, flow_hold | >= 0 ns | 4.52 ns, 0.26 ns | - | slow and fast Liberty |
 | flow_drc, flow_lvs | 0 | 0, 0 | - | routed decoder |
@@ -105,7 +105,7 @@ four corners, and the noise at tt and ss:
 | range_settle, RANGE change at code 255 (the project's) | 25.0 to 29.9 us | <= 40 us |
 | supply step, VDD and DUMP 1.8 to 1.6 V and back in 1 us, code 255 | 2.2 to 4.3 LSB, back within 0.5 LSB 1.1 to 1.9 us after the edge | printed |
 | power-up, VDD ramped in 10 us, code 128 | settles 51.3 to 60.7 us after the ramp, peaks at 23.7 to 33.8 uA against 15.7 uA | printed |
-| wake after 1 ms down, codes 128 and 255, both ranges | 5.1 to 11.2 us | <= 20 us |
+| wake after 1 ms down, 1 pF on IREF, codes 128 and 255, both ranges | 5.1 to 11.2 us | <= 20 us |
 | cold start, PD low throughout and PD high until 20 us after the ramp, code 128 | 73.8 to 82.2 us after the ramp, the later of the two | <= 100 us |
 | wake after power-down entered 0.5 us after a RANGE update, code 255 | 23.9 to 30.8 us, that of a range change | printed |
 | output noise, code 255, high range (tt) | 38.6 pA/rtHz at 1 kHz, 218 pA/rtHz at 10 Hz, 3.53 nA rms over 0.1 Hz to 10 kHz | printed |
@@ -136,7 +136,10 @@ Timing of D7..D0 and RANGE against LE (the latches hold the value present as LE 
 setup at least 5 ns before LE falls, hold at least 1 ns after it, LE high at least 5 ns
 (constraints/dac_decoder.sdc); D7..D0 and RANGE are timed against PD's rise as well. The routed
 decoder meets them with 4.52 ns of setup slack, 0.26 ns of hold slack and 4.41 ns of LE pulse slack
-over the kit's slow and fast Liberty with a 5 % derate (flow bench, sign-off run).
+over the kit's slow and fast Liberty with a 5 % derate (flow bench, sign-off run). While PD is high
+the latches ignore LE; if LE is high as PD falls, they take D7..D0 and RANGE as they are then. The
+latches hold no defined code after power-up: load one with LE while PD is low before OUT is used.
+A longer power-down than 1 ms, or more capacitance on IREF than 1 pF, lengthens the wake.
 
 Conditions: VDD 1.6-1.98 V, 0-70 C. Corners: tt 1.8 V 27 C; ss 1.6 V 0 C; ss_hot 1.6 V 70 C;
 ff 1.98 V 70 C.
